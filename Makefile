@@ -1,0 +1,33 @@
+PYTHON ?= python3
+YOSYS ?= yosys
+SIGNOFF ?= signoff
+
+.PHONY: main test rtl setup signoff clean
+
+# The whole oscillator at tt: power-up, edges and envelope growth.
+main: setup rtl
+	$(SIGNOFF) sim signoff/xo.toml startup --corner tt --out build/signoff/main
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup rtl
+	$(SIGNOFF) run signoff/xo.toml
+
+setup: build/setup.stamp
+
+build/setup.stamp: pyproject.toml
+	mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+	touch $@
+
+rtl: build/rtl/xo_trim.spice
+
+# abc can hang on a TMPDIR it cannot use, so yosys gets /tmp.
+build/rtl/xo_trim.spice: rtl/xo_trim.sv rtl/synth.tcl
+	mkdir -p build/rtl
+	TMPDIR=/tmp $(YOSYS) -q -c rtl/synth.tcl -l build/rtl/yosys.log
+
+clean:
+	rm -rf build .pytest_cache
+	find bleu_quartz tests -name __pycache__ -type d -prune -exec rm -rf {} +

@@ -1,0 +1,37 @@
+dipolar: circuit impedance against motional current at 40 MHz
+
+.include circuits/xo_top.spice
+.include benches/board.inc
+
+Vvddh vddh 0 {vddh}
+Vvdd vdd 0 {vdd}
+Xinputs vdd vref trim0 trim1 trim2 chip_inputs
+Xdut vddh vdd 0 vref trim0 trim1 trim2 xtal clk_out xo_top
+Cload clk_out 0 0.5p
+Xpins xtal xc crystal_pins
+
+* MOTIONAL CURRENT
+* Each amplitude is held 4.2 us, seven regulator time constants, and the steps are
+* finest where the equilibrium falls at the five corners.
+Venv env 0 pwl(
++ 0u 20u  4.2u 20u  4.25u 100u  8.4u 100u
++ 8.45u 200u  12.6u 200u  12.65u 300u  16.8u 300u
++ 16.85u 350u  21.0u 350u  21.05u 400u  25.2u 400u
++ 25.25u 450u  29.4u 450u  29.45u 500u  33.6u 500u
++ 33.65u 550u  37.8u 550u  37.85u 600u  42.0u 600u
++ 42.05u 650u  46.2u 650u  46.25u 700u  50.4u 700u
++ 50.45u 800u  54.6u 800u  54.65u 1000u  58.8u 1000u
++ 58.85u 1400u  63.0u 1400u  63.05u 2000u  67.2u 2000u
++ )
+Bmotional 0 drive I = v(env)*sin(2*pi*40e6*time)
+Vmot drive xc 0
+
+.option method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xc) i(vmot) v(env) i(vvddh) i(vvdd)
+tran 0.5n 67.2u 0 0.5n
+wrdata dipolar.data v(xc) i(vmot) v(env) i(vvddh) i(vvdd)
+.endc
+.end
