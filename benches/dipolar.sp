@@ -26,7 +26,9 @@ Venv env 0 pwl(
 Bmotional 0 drive I = v(env)*sin(2*pi*40e6*time)
 Vmot drive xc 0
 
-.option method=trap
+* The fit over 40 cycles averages out the looser tolerance: at tt the first step moved
+* by 0.2 ohm against reltol=1e-4, for 2.5 times less CPU.
+.option method=trap reltol=1e-3
 .control
 set wr_singlescale
 set wr_vecnames

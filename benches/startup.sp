@@ -3,9 +3,10 @@ startup: power-up with the crystal ringing at 200 uA
 .include circuits/xo_top.spice
 .include benches/board.inc
 
-* VDDH first, VDD two microseconds after VDDH settles
+* VDDH first, and VDD only once the rail has settled, so that the rail is also
+* judged with the decoder unpowered.
 Vvddh vddh 0 pwl(0 0 1u {vddh})
-Vvdd vdd 0 pwl(0 0 3u 0 4u {vdd})
+Vvdd vdd 0 pwl(0 0 4u 0 5u {vdd})
 Xinputs vdd vref trim0 trim1 trim2 chip_inputs
 Xdut vddh vdd 0 vref trim0 trim1 trim2 xtal clk_out xo_top
 Cload clk_out 0 0.5p
@@ -24,7 +25,7 @@ save v(clk_out) v(xdut.vreg) i(vmot) v(vdd)
 tran 0.5n 10u 0 0.5n uic
 
 meas tran rail_peak_v max v(xdut.vreg)
-meas tran rail_before_vdd avg v(xdut.vreg) from=2.5u to=3u
+meas tran rail_before_vdd avg v(xdut.vreg) from=3.5u to=4u
 meas tran rail_end avg v(xdut.vreg) from=9.5u to=10u
 meas tran motional_6us pp i(vmot) from=5.75u to=6u
 meas tran motional_10us pp i(vmot) from=9.75u to=10u

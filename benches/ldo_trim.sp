@@ -1,0 +1,68 @@
+ldo_trim: best of the eight trim codes at three reference voltages
+
+.include benches/board.inc
+
+Vvddh vddh 0 {vddh}
+Vvdd vdd 0 {vdd}
+
+* REFERENCE AND TRIM PINS
+Vreference reference 0 0.6
+Rreference reference vref 2k
+Vcode0 code0 0 0
+Vcode1 code1 0 0
+Vcode2 code2 0 0
+Bpin0 pin0 0 V = v(vdd)*v(code0)
+Bpin1 pin1 0 V = v(vdd)*v(code1)
+Bpin2 pin2 0 V = v(vdd)*v(code2)
+Rtrim0 pin0 trim0 1k
+Rtrim1 pin1 trim1 1k
+Rtrim2 pin2 trim2 1k
+
+* REGULATOR
+Xtrim trim0 trim1 trim2 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vdd 0 xo_trim
+Xldo vddh vdd 0 vref vreg fb fb sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 xo_ldo
+
+* LOADS
+Xcore xtal vreg 0 xo_core
+Xlimiter xtal outp outn vreg 0 xo_limiter
+Xpins xtal xc crystal_pins
+XCW1 vreg 0 cparasitic c=150f
+XCW2 xtal 0 cparasitic c=60f
+
+.control
+set num_threads=1
+let references = vector(3)*0.03 + 0.57
+let best_codes = vector(3)
+let best_errors = vector(3)
+let n = 0
+while n lt 3
+  let reference_v = references[n]
+  alter Vreference dc = reference_v
+  let best_codes[n] = -1
+  let best_errors[n] = 100
+  let code = 0
+  while code lt 8
+    alter Vcode0 dc = code % 2
+    alter Vcode1 dc = floor(code/2) % 2
+    alter Vcode2 dc = floor(code/4)
+    op
+    let error = abs(v(vreg)/1.2 - 1)*100
+    echo reference $&reference_v code $&code rail $&v(vreg)
+    if error lt best_errors[n]
+      let best_errors[n] = error
+      let best_codes[n] = code
+    end
+    destroy
+    let code = code + 1
+  end
+  let n = n + 1
+end
+
+let best_code_570mv = best_codes[0]
+let best_code_600mv = best_codes[1]
+let best_code_630mv = best_codes[2]
+let error_pct = vecmax(best_errors)
+print best_errors
+print best_code_570mv best_code_600mv best_code_630mv error_pct
+.endc
+.end

@@ -1,0 +1,113 @@
+.subckt xo_ldo vddh vdd vss vref vreg fb fbin sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
+
+* BIAS
+XRBIAS vddh nbias vss rppd w=0.5u l=440u                                                        ; 225 kohm, 10 uA at 3.3 V, no start-up loop to hang
+XMNB nbias nbias vss vss sg13_hv_nmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u             ; reference diode, 10 uA
+XMNP pbias nbias vss vss sg13_hv_nmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u             ; 10 uA into the PMOS reference
+XMPB pbias pbias vddh vddh sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u          ; PMOS reference diode
+
+* INPUT PAIR
+XMT tail pbias vddh vddh sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u             ; 4 uA tail
+XM1 d1 vref tail tail sg13_hv_pmos w=3u l=24u as=1.02p ad=1.02p ps=6.68u pd=6.68u               ; long gate keeps gm low, 72 um2 for offset
+XM2 d2 fbin tail tail sg13_hv_pmos w=3u l=24u as=1.02p ad=1.02p ps=6.68u pd=6.68u               ; matches XM1
+XM3 d1 d1 vss vss sg13_hv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u                   ; low gm/ID, since mirror errors divide by the small gm of the pair
+XM4 d2 d2 vss vss sg13_hv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u                   ; matches XM3
+
+* FOLD TO VDDH
+XM5 mirror d2 vss vss sg13_hv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u               ; matches XM4
+XM7 mirror mirror vddh vddh sg13_hv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u         ; low gm/ID for matching
+XM8 ota mirror vddh vddh sg13_hv_pmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u            ; matches XM7
+XM6 ota d1 vss vss sg13_hv_nmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u                  ; matches XM3
+
+* SECOND STAGE
+XM9 gate ota vddh vddh sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u              ; 20 uA at gm/ID near 10
+XM10 gate nbias vss vss sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u             ; 20 uA sink also sets the falling slew of the gate
+XCC ota miller cap_cmim w=57.7u l=57.7u m=3                                                     ; 15 pF Miller capacitor
+XRZ miller gate vss rppd w=0.5u l=60u                                                           ; 30 kohm, its zero gives lead near the crossover
+
+* SLEW BOOST SENSE PAIR
+* A second pair, wide and in weak inversion, steers its whole tail within about
+* 0.1 V. Each side passes only its current above 0.7 of the tail, so the boost is
+* off near balance and the small-signal gm of the loop is that of XM1 and XM2.
+XMBT tailb pbias vddh vddh sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u           ; 4 uA tail
+XMB1 d1b vref tailb tailb sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u           ; weak inversion, so the boost threshold is a few tens of mV
+XMB2 d2b fbin tailb tailb sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u           ; matches XMB1
+XMB3 d1b d1b vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u                 ; 1:1 with the copies below
+XMB4 d2b d2b vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u                 ; 1:1 with the copies below
+
+* SLEW BOOST, RAIL HIGH
+XM11 copy d1b vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u                ; copies the vref side of the sense pair
+XM12 copy copy vddh vddh sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u             ; mirror to VDDH for the threshold node
+XM13 boostn copy vddh vddh sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u           ; 1:1 with XM12
+XM14 boostn nbias vss vss sg13_hv_nmos w=1.4u l=2u as=0.48p ad=0.48p ps=3.48u pd=3.48u          ; 2.8 uA threshold, about 30 mV at the input
+XM15 boostn boostn vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u           ; takes only the current above the threshold
+XM16 ota boostn vss vss sg13_hv_nmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u              ; gain of 5, up to 6 uA into the Miller capacitor
+
+* SLEW BOOST, RAIL LOW
+XM17 boostp d2b vss vss sg13_hv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u              ; copies the fbin side of the sense pair
+XM18 boostp pbias vddh vddh sg13_hv_pmos w=2.8u l=2u as=0.95p ad=0.95p ps=6.28u pd=6.28u        ; 2.8 uA threshold
+XM19 boostp boostp vddh vddh sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u         ; takes only the current above the threshold
+XM20 ota boostp vddh vddh sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u           ; gain of 5
+
+* PASS DEVICE AND OUTPUT CAPACITOR
+XMPASS vreg gate vddh vddh sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u  ; 0.7 V overdrive at 1.4 mA limits loop gain, 1 um for output resistance
+XCOUT vreg vss cap_cmim w=81.65u l=81.65u m=40                                                  ; 400 pF, the settled core load rings the rail at ss_cold with 200 pF
+
+* DIVIDER
+* The 0.4 mA divider also sets the rail resistance near 2.7 kohm, because the core
+* and the limiter draw through current sources.
+XRTOP vreg tap0 vss rppd w=4u l=21.5u                                                           ; 1.40 kohm, centres code 4 on 1.2 V with the offset of the OTA
+XRS01 tap0 tap1 vss rppd w=8u l=0.65u                                                           ; 30 ohm, about 2 % per code
+XRS12 tap1 tap2 vss rppd w=8u l=0.65u                                                           ; matches XRS01
+XRS23 tap2 tap3 vss rppd w=8u l=0.65u                                                           ; matches XRS01
+XRS34 tap3 tap4 vss rppd w=8u l=0.65u                                                           ; matches XRS01
+XRS45 tap4 tap5 vss rppd w=8u l=0.65u                                                           ; matches XRS01
+XRS56 tap5 tap6 vss rppd w=8u l=0.65u                                                           ; matches XRS01
+XRS67 tap6 tap7 vss rppd w=8u l=0.65u                                                           ; matches XRS01
+XRBOT tap7 vss vss rppd w=4u l=21.7u                                                            ; 1.41 kohm
+
+* TAP HOLD WITHOUT VDD
+XRHOLD tap4 fb vss rppd w=0.5u l=1960u                                                          ; 1 Mohm
+XCHOLD tap4 fb cap_cmim w=36.5u l=36.5u                                                         ; 2 pF keeps the hold path from adding a pole
+
+* TAP SELECT
+XIB0P selb0 sel0 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; small inverter, drives one gate
+XIB0N selb0 sel0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; small inverter, drives one gate
+XTG0N tap0 sel0 fb vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; passes 0.6 V with 1.08 V on the gate
+XTG0P tap0 selb0 fb vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u           ; twice the NMOS width for mobility
+XIB1P selb1 sel1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; small inverter, drives one gate
+XIB1N selb1 sel1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; small inverter, drives one gate
+XTG1N tap1 sel1 fb vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; passes 0.6 V with 1.08 V on the gate
+XTG1P tap1 selb1 fb vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u           ; twice the NMOS width for mobility
+XIB2P selb2 sel2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; small inverter, drives one gate
+XIB2N selb2 sel2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; small inverter, drives one gate
+XTG2N tap2 sel2 fb vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; passes 0.6 V with 1.08 V on the gate
+XTG2P tap2 selb2 fb vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u           ; twice the NMOS width for mobility
+XIB3P selb3 sel3 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; small inverter, drives one gate
+XIB3N selb3 sel3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; small inverter, drives one gate
+XTG3N tap3 sel3 fb vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; passes 0.6 V with 1.08 V on the gate
+XTG3P tap3 selb3 fb vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u           ; twice the NMOS width for mobility
+XIB4P selb4 sel4 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; small inverter, drives one gate
+XIB4N selb4 sel4 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; small inverter, drives one gate
+XTG4N tap4 sel4 fb vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; passes 0.6 V with 1.08 V on the gate
+XTG4P tap4 selb4 fb vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u           ; twice the NMOS width for mobility
+XIB5P selb5 sel5 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; small inverter, drives one gate
+XIB5N selb5 sel5 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; small inverter, drives one gate
+XTG5N tap5 sel5 fb vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; passes 0.6 V with 1.08 V on the gate
+XTG5P tap5 selb5 fb vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u           ; twice the NMOS width for mobility
+XIB6P selb6 sel6 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; small inverter, drives one gate
+XIB6N selb6 sel6 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; small inverter, drives one gate
+XTG6N tap6 sel6 fb vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; passes 0.6 V with 1.08 V on the gate
+XTG6P tap6 selb6 fb vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u           ; twice the NMOS width for mobility
+XIB7P selb7 sel7 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; small inverter, drives one gate
+XIB7N selb7 sel7 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; small inverter, drives one gate
+XTG7N tap7 sel7 fb vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; passes 0.6 V with 1.08 V on the gate
+XTG7P tap7 selb7 fb vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u           ; twice the NMOS width for mobility
+
+* ESTIMATED WIRE LOADS
+XCW1 fb vss cparasitic c=60f
+XCW2 ota vss cparasitic c=20f
+XCW3 gate vss cparasitic c=50f
+XCW4 vreg vss cparasitic c=100f
+XCW5 tail vss cparasitic c=10f
+.ends xo_ldo
