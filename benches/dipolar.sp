@@ -27,13 +27,14 @@ Bmotional 0 drive I = v(env)*sin(2*pi*40e6*time)
 Vmot drive xc 0
 
 * The fit over 40 cycles averages out the looser tolerance: at tt the first step moved
-* by 0.2 ohm against reltol=1e-4, for 2.5 times less CPU.
+* by 0.2 ohm against reltol=1e-4, for 2.5 times less CPU. With a 0.5 ns step ngspice
+* stopped at ff_cold with 'timestep too small' in the core npn13G2, so the step is 0.25 ns.
 .option method=trap reltol=1e-3
 .control
 set wr_singlescale
 set wr_vecnames
 save v(xc) i(vmot) v(env) i(vvddh) i(vvdd)
-tran 0.5n 67.2u 0 0.5n
+tran 0.25n 67.2u 0 0.25n
 wrdata dipolar.data v(xc) i(vmot) v(env) i(vvddh) i(vvdd)
 .endc
 .end

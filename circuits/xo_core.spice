@@ -1,7 +1,7 @@
 .subckt xo_core xtal vreg vss
 
 * OSCILLATOR
-XQ1 vreg xtal emit vss npn13G2 Nx=4                                      ; Nx=4 keeps 0.7 mA well below the 9 mA knee and cuts RE to 7 ohm
+XQ1 vreg xtal emit vss npn13G2 Nx=4 selft=0                                      ; Nx=4 keeps 0.7 mA well below the 9 mA knee and cuts RE to 7 ohm
 XC1 xtal emit cap_cmim w=70.71u l=70.71u m=4                             ; 30 pF base to emitter
 XC2 emit vss cap_cmim w=70.71u l=70.71u m=4                              ; 30 pF emitter to ground
 XRB vreg xtal vss rppd w=0.5u l=57.7u                                    ; 30 kohm, base 30 mV under the rail, under 2 % load on Rd
@@ -19,8 +19,8 @@ XCF gsink vss cap_cmim w=44.7u l=44.7u                                   ; 3 pF
 * AMPLITUDE DETECTOR
 XCC xtal gdet cap_cmim w=25.8u l=25.8u                                   ; 1 pF couples the base swing
 XRDET gbias gdet vss rppd w=0.5u l=96u                                   ; 50 kohm, small enough that detector base current barely shifts its bias
-XQDET gref gdet vss vss npn13G2 Nx=1                                     ; exponential detector, average current grows as I0(A/VT)
-XQBIAS gbias gbias vss vss npn13G2 Nx=1                                  ; replica sets the idle detector current
+XQDET gref gdet vss vss npn13G2 Nx=1 selft=0                                     ; exponential detector, average current grows as I0(A/VT)
+XQBIAS gbias gbias vss vss npn13G2 Nx=1 selft=0                                  ; replica sets the idle detector current
 XRBIAS vreg gbias vss rppd w=0.5u l=52u                                  ; 27 kohm, 15 uA idle detector
 
 * ESTIMATED WIRE LOADS

@@ -91,15 +91,19 @@ each case.
      - With a 100 kHz crossover the OTA slews about 10 mV/us, so the rail is still far from
        1.2 V at the end of the startup bench and the peak row tests nothing.
      - A slew boost in the OTA that conducts only for large input differences. The startup
-       bench keeps VDD at zero until 3 us and measures the rail there too.
-     - ``ldo_startup``, ``ldo_startup_peak``, ``ldo_startup_novdd``
+       bench keeps VDD at zero until 4 us and measures the rail there too. The rail still
+       settles too slowly (up to 18 % low before VDD, 6 % low at 10 us at ss_hot), so the case
+       stays open.
+     - ``ldo_startup``, ``ldo_startup_peak``, ``ldo_startup_novdd``; both misses are listed in
+       signoff/pending
    * - S2
      - minor
      - A PMOS pair with an NMOS mirror load holds the pass gate to VSS, so VDDH ripple is
        amplified (about +18 dB at 1 MHz).
      - The pair folds into a PMOS mirror on VDDH, followed by a PMOS second stage with its
-       Miller capacitor referenced to VDDH.
-     - ``rail_rejection`` (stretch)
+       Miller capacitor referenced to VDDH. The rejection is now 24 to 26 dB, still short of
+       30 dB because the pass gate's sink follows VDDH.
+     - ``rail_rejection`` (stretch), listed in signoff/pending
    * - S3
      - minor
      - The limiter's bias resistor puts its own noise at 100 kHz on the gate, which moves the

@@ -35,3 +35,39 @@ rppd, so that the npn13G2 carries almost no current. The startup bench at tt the
 ``growth_pct = -1.69``, against +10.1 % for the working core in the same copy. The sustain
 rows therefore tell a dead core from a working one, where the edge count of a crystal left
 ringing from 200 uA could not.
+
+Dipolar deck CPU time and step length
+-------------------------------------
+
+The dipolar deck holds 16 amplitudes for 4.2 us each (67.2 us, about 2,700 cycles). We timed it
+on the whole circuit at tt with ``signoff sim signoff/xo.toml dipolar --corner tt`` before
+fixing its settings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - settings
+     - CPU time at tt
+     - note
+   * - trapezoidal, reltol 1e-4, 0.5 ns, stand-in limiter and buffer
+     - 4 min 46 s
+     - equilibrium 555 uA
+   * - trapezoidal, reltol 1e-4, 0.5 ns, whole circuit
+     - 67 s for the first 4.2 us
+     - about 18 min for the whole run, too slow for CI
+   * - trapezoidal, reltol 1e-3, 0.5 ns, whole circuit
+     - 8 min 0 s
+     - equilibrium 557 uA, 134.9 ppm, 3.32 mW; Rd of the first step within 0.2 ohm of reltol 1e-4
+   * - trapezoidal, reltol 1e-3, 1 ns, whole circuit
+     - 38 s for the first 4.2 us
+     - slower and 1.5 ohm off, not used
+
+The 0.5 ns step stopped at ff_cold (see doc/design_notes.rst), so the deck runs with a 0.25 ns
+step.
+
+A run of the core alone (ideal 1.2 V rail, tt) with every step held 5 us instead of 2.5 us
+moved Rd by less than 1 ohm at every amplitude, with the 0.6 us regulator filter. The doubled
+run has not been repeated on the whole circuit with the final 4.2 us steps.
+
+CPU time of the other benches at tt, whole circuit: startup 140 s, clock 45 s, ldo_loop about
+260 s, ldo_psrr 3 s, ldo_trim 10 s a run, negres under 2 s.
