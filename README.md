@@ -27,7 +27,7 @@ Rm = -Rd and Lm w - 1/(Cm w) = -Xd by `bleu_quartz/dipolar.py`.
 ## Results
 
 All figures come from schematic simulation (no layout is extracted yet), run by
-`signoff run signoff/xo.toml` at the five corners of the specification. The corners are tt
+`signoff run signoff/xo.toml` (the dipolar rows by `signoff sim` of that bench at each corner) at the five corners of the specification. The corners are tt
 (27 C, VDD 1.2 V, VDDH 3.3 V), ss_cold and ss_hot (ss, wcs passives and HBT, 1.08 and
 2.97 V, -40 and 85 C), and ff_cold and ff_hot (ff, bcs, 1.32 and 3.63 V, -40 and 85 C).
 
@@ -36,8 +36,8 @@ All figures come from schematic simulation (no layout is extracted yet), run by
 | full-swing rising edges in the last 1 us | startup | 39 to 41 | 40 | 40 at every corner |
 | envelope growth over the last 4 us | startup | at least 0 % | +10.6 % | +7.6 % (ss_hot) |
 | small-signal Rd at 40 MHz, with C0 | negres | at most -125 ohm | -236 ohm | -165 ohm (ss_hot) |
-| equilibrium motional current | dipolar | 200 to 1000 uA | 557 uA | 749 uA (ss_hot); ff_cold does not run, see below |
-| frequency above fs | dipolar | within 25 ppm of tt | 134.9 ppm | +12.0 ppm (ff_hot), -9.9 ppm (ss_hot) |
+| equilibrium motional current | dipolar | 200 to 1000 uA | 557 uA | 397 uA (ff_cold) to 749 uA (ss_hot) |
+| frequency above fs | dipolar | within 25 ppm of tt | 135.1 ppm | +12.0 ppm (ff_cold), -10.0 ppm (ss_hot) |
 | power at the equilibrium amplitude | dipolar | at most 5.5 mW | 3.32 mW | tt only |
 | rise time, 10 to 90 % into 0.5 pF | clock | at most 200 ps | 103 ps | 157 ps (ss_hot) |
 | fall time, 90 to 10 % into 0.5 pF | clock | at most 200 ps | 103 ps | 160 ps (ss_hot) |
@@ -78,7 +78,8 @@ make main    # the whole oscillator at tt: power-up, clock edges and envelope gr
 make test    # the unit tests of the dipolar solver and the waveform fits
 ```
 
-`make signoff` runs `signoff run signoff/xo.toml` over every corner and mismatch sample, as
+`make main` exits non-zero while any row that the startup bench prints is missed (today
+`ldo_startup_novdd`). `make signoff` runs `signoff run signoff/xo.toml` over every corner and mismatch sample, as
 CI does (`.ci/run`). Open items stand in `signoff/pending`, each with its reason.
 
 ## Layout of the repository
