@@ -74,3 +74,11 @@ run has not been repeated on the whole circuit with the final 4.2 us steps.
 
 CPU time of the other benches at tt, whole circuit: startup 140 s, clock 45 s, ldo_loop about
 260 s, ldo_psrr 3 s, ldo_trim 10 s a run, negres under 2 s.
+
+CI wall time
+------------
+
+``.ci/run`` on a clean clone with an empty HOME, eight cores, took 39 minutes: the spec check
+29 minutes (the dipolar deck at about 15 minutes a corner is the longest single run) and the
+planted regulator fault 10 minutes (ldo_loop at five corners). This is over the 30 minutes
+aimed at and within the 120-minute limit. The verdict was SIGNOFF OPEN.

@@ -27,15 +27,15 @@ Rm = -Rd and Lm w - 1/(Cm w) = -Xd by `bleu_quartz/dipolar.py`.
 ## Results
 
 All figures come from schematic simulation (no layout is extracted yet), run by
-`signoff run signoff/xo.toml` (the dipolar rows by `signoff sim` of that bench at each corner) at the five corners of the specification. The corners are tt
+`signoff run signoff/xo.toml` on a clean clone (`.ci/run`) at the five corners of the specification. The corners are tt
 (27 C, VDD 1.2 V, VDDH 3.3 V), ss_cold and ss_hot (ss, wcs passives and HBT, 1.08 and
 2.97 V, -40 and 85 C), and ff_cold and ff_hot (ff, bcs, 1.32 and 3.63 V, -40 and 85 C).
 
 | row | bench | limit | tt | worst corner |
 |---|---|---|---|---|
 | full-swing rising edges in the last 1 us | startup | 39 to 41 | 40 | 40 at every corner |
-| envelope growth over the last 4 us | startup | at least 0 % | +10.6 % | +7.6 % (ss_hot) |
-| small-signal Rd at 40 MHz, with C0 | negres | at most -125 ohm | -236 ohm | -165 ohm (ss_hot) |
+| envelope growth over the last 4 us | startup | at least 0 % | +10.4 % | +7.6 % (ss_hot) |
+| small-signal Rd at 40 MHz, with C0 | negres | at most -125 ohm | -247 ohm | -171 ohm (ss_hot) |
 | equilibrium motional current | dipolar | 200 to 1000 uA | 557 uA | 397 uA (ff_cold) to 749 uA (ss_hot) |
 | frequency above fs | dipolar | within 25 ppm of tt | 135.1 ppm | +12.0 ppm (ff_cold), -10.0 ppm (ss_hot) |
 | power at the equilibrium amplitude | dipolar | at most 5.5 mW | 3.32 mW | tt only |
@@ -43,11 +43,11 @@ All figures come from schematic simulation (no layout is extracted yet), run by
 | fall time, 90 to 10 % into 0.5 pF | clock | at most 200 ps | 103 ps | 160 ps (ss_hot) |
 | duty cycle | clock | 45 to 55 % | 49.5 % | 49.2 % (ff_cold), 49.2 to 49.8 % over 30 mismatch samples |
 | LDO phase margin, worse of start and settled load | ldo_loop | at least 50 deg | 86 deg | 78 deg (ss_hot) |
-| rail error after trim | ldo_trim | at most 3 % | 0.8 % | 1.6 % (worst of 30 mismatch samples) |
-| rail error at the end of power-up | startup | at most 3 % | 1.1 % | 6.0 % (ss_hot), open |
+| rail error after trim | ldo_trim | at most 3 % | 0.83 % | 1.01 % (ff_hot), 1.56 % (worst of 30 mismatch samples) |
+| rail error at the end of power-up | startup | at most 3 % | 1.2 % | 6.0 % (ss_hot), open |
 | rail peak during power-up | startup | at most 1.5 V | 1.19 V | 1.23 V (ff_cold) |
 | rail error before VDD arrives | startup | at most 3 % | 11.8 % | 18.4 % (ss_hot), open |
-| rejection of VDDH at 1 MHz (stretch) | ldo_psrr | at least 30 dB | 25.1 dB | 24.0 dB (ff_hot), open |
+| rejection of VDDH at 1 MHz (stretch) | ldo_psrr | at least 30 dB | 25.2 dB | 24.0 dB (ff_hot), open |
 
 The Python model, the phase-noise estimate, the decoder's own bench and flow, and the drawn
 core are not built yet. Every open row and part stands in `signoff/pending` with its reason.
