@@ -1,17 +1,19 @@
 .subckt xo_core xtal vreg vss
 
 * OSCILLATOR
-XQ1 vreg xtal emit vss npn13G2 Nx=4 selft=0                                      ; Nx=4 keeps 0.7 mA well below the 9 mA knee and cuts RE to 7 ohm
+* Self-heating is off in every npn13G2 here. It heats the core transistor by well under
+* 1 K, and its thermal node stalls ngspice at low current and in the cold.
+XQ1 vreg xtal emit vss npn13G2 Nx=4 selft=0                              ; Nx=4 keeps the 1 mA start well below the 9 mA knee and cuts RE to 7 ohm
 XC1 xtal emit cap_cmim w=70.71u l=70.71u m=4                             ; 30 pF base to emitter
 XC2 emit vss cap_cmim w=70.71u l=70.71u m=4                              ; 30 pF emitter to ground
 XRB vreg xtal vss rppd w=0.5u l=57.7u                                    ; 30 kohm, base 30 mV under the rail, under 2 % load on Rd
 
 * EMITTER SINK
-XMSINK emit gsink vss vss sg13_lv_nmos w=120u l=0.5u ng=12 as=36p ad=36p ps=146u pd=146u   ; 8 x reference, 0.15 V overdrive at 0.7 mA
+XMSINK emit gsink vss vss sg13_lv_nmos w=120u l=0.5u ng=12 as=36p ad=36p ps=146u pd=146u   ; 8 x reference, about 1 mA at start with 0.2 V of emitter headroom
 
 * START REFERENCE
 XRREF vreg gref vss rppd w=1u l=25.8u                                  ; 6.7 kohm, about 120 uA into reference and idle detector
-XMREF gref gref vss vss sg13_lv_nmos w=15u l=0.5u ng=3 as=4.5p ad=4.5p ps=21u pd=21u
+XMREF gref gref vss vss sg13_lv_nmos w=15u l=0.5u ng=3 as=4.5p ad=4.5p ps=21u pd=21u   ; mirror reference
 XCREF gref vss cap_cmim w=81.6u l=81.6u                                   ; 10 pF integrates the detector pulses
 XRF gref gsink vss rppd w=0.5u l=384u                                    ; 200 kohm with 3 pF, 0.6 us regulator filter
 XCF gsink vss cap_cmim w=44.7u l=44.7u                                   ; 3 pF
