@@ -2,7 +2,7 @@ PYTHON ?= python3
 YOSYS ?= yosys
 SIGNOFF ?= signoff
 
-.PHONY: main test rtl setup signoff clean
+.PHONY: main test rtl setup signoff crossings clean
 
 # The whole oscillator at tt: power-up, edges and envelope growth.
 main: setup rtl
@@ -13,6 +13,10 @@ test: setup
 
 signoff: setup rtl
 	$(SIGNOFF) run signoff/xo.toml
+
+# Shortest benches at the crossings of the ranges, outside CI; figures go to doc/records.rst.
+crossings: setup rtl
+	$(SIGNOFF) sim crossings/crossings.toml negres clock ldo_trim ldo_loop startup -j 4 --out build/crossings
 
 setup: build/setup.stamp
 

@@ -20,6 +20,7 @@ SETTLED_FRACTION = 0.4  # tail of each step that is fitted
 MIN_SAMPLES_PER_PERIOD = 8
 LEVEL_TOLERANCE = 1e-9  # relative to the largest level
 CURRENT_TOLERANCE = 0.02  # fitted against programmed current, and its misfit
+AUTHORITY_LEVEL = 1e-3  # A, the step at which the amplitude regulator must have cancelled the gain
 
 
 class BenchError(RuntimeError):
@@ -133,12 +134,17 @@ def run(path, frequency, vdd, vddh, out):
     equilibrium = dipolar.solve(rows, CRYSTAL.rm, CRYSTAL.lm, CRYSTAL.cm)
     power = dipolar.interpolate(rows, [result.power for result in results], equilibrium.im_peak)
     smallest = min(results, key=lambda result: result.im_peak)
+    authority = [result for result in results
+                 if abs(result.step.level - AUTHORITY_LEVEL) <= LEVEL_TOLERANCE * AUTHORITY_LEVEL]
+    if not authority:
+        raise BenchError(f"the envelope holds no step at {AUTHORITY_LEVEL * 1e6:.6g} uA")
 
     figures = {
         "im_peak_ua": equilibrium.im_peak * 1e6,
         "pull_ppm": equilibrium.pull_ppm,
         "power_mw": power * 1e3,
         "rd_small_ohm": smallest.impedance.real,
+        "rd_1ma_ohm": authority[0].impedance.real,
         "f_osc_hz": equilibrium.frequency,
     }
     for name, value in figures.items():

@@ -103,11 +103,12 @@ def run_main(capsys, *arguments):
 
 
 def check_known_answer(values):
-    assert set(values) == {"im_peak_ua", "pull_ppm", "power_mw", "rd_small_ohm", "f_osc_hz"}
+    assert set(values) == {"im_peak_ua", "pull_ppm", "power_mw", "rd_small_ohm", "rd_1ma_ohm", "f_osc_hz"}
     assert values["im_peak_ua"] == pytest.approx(IM_EQUILIBRIUM * 1e6, rel=1e-3)
     assert values["pull_ppm"] == pytest.approx(PULL_PPM, abs=0.05)
     assert values["power_mw"] == pytest.approx(POWER * 1e3, rel=1e-3)
     assert values["rd_small_ohm"] == pytest.approx(-75.0, rel=1e-3)
+    assert values["rd_1ma_ohm"] == pytest.approx(-50.0, rel=1e-3)
     assert values["f_osc_hz"] == pytest.approx(CRYSTAL.series_resonance * (1 + PULL_PPM * 1e-6), abs=3.0)
 
 
@@ -209,6 +210,11 @@ def test_wrong_probe_frequency_fails(run_dir, capsys):
     assert code != 0
     assert "not at that frequency" in captured.err
     assert figures(captured.out) == {}
+
+
+def test_missing_1ma_step_fails(run_dir, capsys):
+    write_data(run_dir / "dipolar.data", levels=(0.5e-3, 1.4e-3, 1.6e-3, 2.0e-3))
+    expect_failure(capsys, "no step at 1000 uA")
 
 
 def test_repeated_level_fails(run_dir, capsys):

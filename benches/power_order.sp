@@ -1,0 +1,46 @@
+power_order: power-up with VDD first and VDDH later, the crystal ringing at 200 uA
+
+.include circuits/xo_top.spice
+.include benches/board.inc
+
+* VDD first, so the decoder selects its tap before the regulator has a supply
+Vvdd vdd 0 pwl(0 0 1u {vdd})
+Vvddh vddh 0 pwl(0 0 2u 0 3u {vddh})
+Xinputs vdd vref trim0 trim1 trim2 chip_inputs
+Xdut vddh vdd 0 vref trim0 trim1 trim2 xtal clk_out xo_top
+Cload clk_out 0 0.5p
+Xpins xtal xc crystal_pins
+
+* MOTIONAL BRANCH
+Vmot xc m1 0
+Rm m1 m2 25
+Lm m2 m3 3.17m ic=200u
+Cm m3 0 5f
+
+* Trapezoidal integration keeps the crystal's Q, which gear would damp.
+.option method=trap
+.control
+set num_threads=1
+save v(xdut.vreg) i(vmot)
+tran 0.5n 10u 0 0.5n uic
+
+* RAIL AND ENVELOPE
+* A dead core still leaves about 190 uA ringing at 10 us, so the envelope growth is
+* the figure that shows the core running, not the edges.
+let rail_peak_v = -1
+let rail_end = -1
+let motional_6us = -1
+let motional_10us = -1
+meas tran rail_peak_v max v(xdut.vreg)
+meas tran rail_end avg v(xdut.vreg) from=9.5u to=10u
+meas tran motional_6us pp i(vmot) from=5.75u to=6u
+meas tran motional_10us pp i(vmot) from=9.75u to=10u
+if (rail_end gt 0) and (motional_6us gt 0) and (motional_10us gt 0)
+  let rail_error_pct = abs(rail_end - 1.2)/1.2*100
+  let growth_pct = (motional_10us/motional_6us - 1)*100
+  print rail_peak_v rail_error_pct growth_pct
+else
+  echo "power_order: a measure failed, so no figures are printed"
+end
+.endc
+.end
