@@ -31,6 +31,7 @@ Vmot drive xc 0
 * stopped at ff_cold with 'timestep too small' in the core npn13G2, so the step is 0.25 ns.
 .option method=trap reltol=1e-3
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xc) i(vmot) v(env) i(vvddh) i(vvdd)

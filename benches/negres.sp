@@ -14,6 +14,7 @@ Xpins xtal xc crystal_pins
 Iprobe 0 xc dc 0 ac 1
 
 .control
+set num_threads=1
 save v(xc) v(xdut.vreg)
 op
 let vreg_v = v(xdut.vreg)

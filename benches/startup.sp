@@ -21,6 +21,7 @@ Cm m3 0 5f
 * Trapezoidal integration keeps the crystal's Q, which gear would damp.
 .option method=trap
 .control
+set num_threads=1
 save v(clk_out) v(xdut.vreg) i(vmot) v(vdd)
 tran 0.5n 10u 0 0.5n uic
 
