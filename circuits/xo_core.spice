@@ -25,7 +25,7 @@ XCF gsink vss cap_cmim w=44.7u l=44.7u                                   ; 3 pF
 * The base steps with the emitter whenever the sink current moves, and a large coupling
 * capacitor passes that step to the detector as if the amplitude had changed. With 1 pF
 * into 50 kohm this loop made the regulator ring near 2 MHz at ff_cold. 0.25 pF into
-* 25 kohm puts the high-pass corner near 20 MHz and keeps the base load as before.
+* 25 kohm puts the high-pass corner near 25 MHz and loads the base with about 29 uS.
 * The divider holds the detector a fixed fraction of a VBE under its replica. That offset
 * shrinks as VBE falls when hot, which offsets the growth of VT, so the set amplitude
 * stays within about 10 % over temperature.
