@@ -6,21 +6,16 @@ Vvddh vddh 0 {vddh}
 Vvdd vdd 0 {vdd}
 Xinputs vdd vref trim0 trim1 trim2 chip_inputs
 
-* REGULATOR, LOOP BROKEN AT FB
-Xtrim trim0 trim1 trim2 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vdd 0 xo_trim
-Xldo vddh vdd 0 vref vreg fb fbin sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 xo_ldo
+* REGULATOR AND LOADS, LOOP BROKEN AT FB
+Xregulator vddh vdd vref trim0 trim1 trim2 vreg fb fbin xc loaded_regulator
 Lbreak fb fbside 1e6
-Binject fbin fbside V = v(level)*(sin(2*pi*25k*time) + sin(2*pi*50k*time) + sin(2*pi*100k*time) + sin(2*pi*200k*time) + sin(2*pi*400k*time))
+Binject fbin fbside V = v(level)*(sin(2*pi*50k*time) + sin(2*pi*75k*time) + sin(2*pi*100k*time)
++ + sin(2*pi*150k*time) + sin(2*pi*225k*time) + sin(2*pi*325k*time) + sin(2*pi*475k*time)
++ + sin(2*pi*700k*time) + sin(2*pi*1050k*time) + sin(2*pi*1575k*time) + sin(2*pi*2350k*time)
++ + sin(2*pi*3525k*time))
 Vlevel level 0 0
 Cbreak stimulus fbin 1
 Vstimulus stimulus 0 dc 0 ac 1
-
-* LOADS
-Xcore xtal vreg 0 xo_core
-Xlimiter xtal outp outn vreg 0 xo_limiter
-Xpins xtal xc crystal_pins
-XCW1 vreg 0 cparasitic c=150f
-XCW2 xtal 0 cparasitic c=60f
 
 * Zero at the operating point, so the .ac sees the full start current. In the
 * transient it holds the core at its equilibrium, as the motional branch would.
@@ -35,22 +30,39 @@ save v(fb) v(fbin)
 * START LOAD
 op
 ac dec 50 1 100Meg
-let loop = -v(fb)/v(fbin)
-let gain_db = db(loop)
-let phase_deg = 180/pi*cph(loop)
-meas ac start_crossover_hz when gain_db=0 fall=1
-meas ac start_phase_deg find phase_deg at=start_crossover_hz
-meas ac dc_loop_gain_db find gain_db at=1
-let start_margin_deg = 180 + start_phase_deg
+let start_gains = mag(-v(fb)/v(fbin))
+let start_margins = 180 + 180/pi*cph(-v(fb)/v(fbin))
+let start_tones = real(frequency)
+let count = length(start_tones)
+let k = 0
+let found = 0
+let start_margin_deg = 1000
+while k lt count - 1
+  if (start_gains[k] - 1)*(start_gains[k+1] - 1) le 0
+    let found = 1
+    let ratio = log(start_gains[k])/(log(start_gains[k]) - log(start_gains[k+1]))
+    let margin = start_margins[k] + ratio*(start_margins[k+1] - start_margins[k])
+    if margin lt start_margin_deg
+      let start_margin_deg = margin
+      let start_crossover_hz = start_tones[k]*(start_tones[k+1]/start_tones[k])^ratio
+    end
+  end
+  let k = k + 1
+end
+if found eq 0
+  echo Error: start load, unity gain lies outside 1 Hz to 100 MHz
+  quit
+end
+let dc_loop_gain_db = db(start_gains[0])
 
 * SETTLED LOAD
-* The break is closed for the transient, and five tones from 25 kHz to 400 kHz
-* are injected in series with fbin. The run is repeated without tones and
-* subtracted, because the rail is still settling by about 1 mV in the window.
-* Each tone is read over the last 40 us.
+* The break is closed for the transient, and twelve tones from 50 kHz to 3.525 MHz,
+* all on the 25 kHz grid of the window, are injected in series with fbin. The run is
+* repeated without tones and subtracted, because the rail is still settling by about
+* 1 mV in the window. Each tone is read over the last 40 us.
 alter Lbreak 1e-12
 alter Cbreak 1e-18
-alter Vlevel 3m
+alter Vlevel 1.5m
 tran 2n 48u 0 2n
 linearize v(fb) v(fbin)
 let fb_tones = v(fb)
@@ -61,11 +73,12 @@ linearize v(fb) v(fbin)
 let fb_ac = tran2.fb_tones - v(fb)
 let in_ac = tran2.in_tones - v(fbin)
 let window = time ge 8u
-let tones = 25k*2^vector(5)
-let margins = vector(5)
-let gains = vector(5)
+compose tones values 50k 75k 100k 150k 225k 325k 475k 700k 1050k 1575k 2350k 3525k
+let count = length(tones)
+let margins = vector(count)
+let gains = vector(count)
 let k = 0
-while k lt 5
+while k lt count
   let omega = 2*pi*tones[k]
   let in_cos = mean(in_ac*cos(omega*time)*window)
   let in_sin = mean(in_ac*sin(omega*time)*window)
@@ -79,7 +92,7 @@ while k lt 5
   end
   let k = k + 1
 end
-print gains margins
+print tones gains margins
 
 * CROSSOVER
 * Every pair of neighbouring tones that brackets unity gain is a crossing. The
@@ -87,7 +100,7 @@ print gains margins
 let k = 0
 let found = 0
 let settled_margin_deg = 1000
-while k lt 4
+while k lt count - 1
   if (gains[k] - 1)*(gains[k+1] - 1) le 0
     let found = 1
     let ratio = log(gains[k])/(log(gains[k]) - log(gains[k+1]))
@@ -109,7 +122,7 @@ if found
   let phase_margin_deg = min(start_margin_deg, settled_margin_deg)
   print settled_crossover_khz settled_margin_deg phase_margin_deg
 else
-  echo settled load: unity gain lies outside the 25 to 400 kHz tones, no margin
+  echo settled load: unity gain lies outside the 50 kHz to 3.525 MHz tones, no margin
   * An unstable loop at the start load leaves no settled state to read, but the worse
   * of the two margins can then be no better than the start margin, so that is printed.
   if start_margin_deg lt 0

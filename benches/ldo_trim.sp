@@ -18,16 +18,8 @@ Rtrim0 pin0 trim0 1k
 Rtrim1 pin1 trim1 1k
 Rtrim2 pin2 trim2 1k
 
-* REGULATOR
-Xtrim trim0 trim1 trim2 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vdd 0 xo_trim
-Xldo vddh vdd 0 vref vreg fb fb sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 xo_ldo
-
-* LOADS
-Xcore xtal vreg 0 xo_core
-Xlimiter xtal outp outn vreg 0 xo_limiter
-Xpins xtal xc crystal_pins
-XCW1 vreg 0 cparasitic c=150f
-XCW2 xtal 0 cparasitic c=60f
+* REGULATOR AND LOADS
+Xregulator vddh vdd vref trim0 trim1 trim2 vreg fb fb xc loaded_regulator
 
 .control
 set num_threads=1
