@@ -8,7 +8,7 @@ XMPB pbias pbias vddh vddh sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=
 
 * INPUT PAIR
 XMT tail pbias vddh vddh sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u          ; 16 uA tail sets the gm of the pair
-XM1 d1 vref tail tail sg13_hv_pmos w=24u l=3u as=8.16p ad=8.16p ps=48.68u pd=48.68u             ; near weak inversion for gm, 72 um2 for offset
+XM1 d1 vref tail tail sg13_hv_pmos w=24u l=3u as=8.16p ad=8.16p ps=48.68u pd=48.68u             ; moderate inversion for gm, 72 um2 for offset
 XM2 d2 fbin tail tail sg13_hv_pmos w=24u l=3u as=8.16p ad=8.16p ps=48.68u pd=48.68u             ; matches XM1
 XM3 d1 d1 vss vss sg13_hv_nmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u                 ; low gm/ID, since mirror errors divide by the gm of the pair
 XM4 d2 d2 vss vss sg13_hv_nmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u                 ; matches XM3
@@ -22,7 +22,7 @@ XM6 ota d1 vss vss sg13_hv_nmos w=8u l=16u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * SECOND STAGE
 XM9 gate ota vddh vddh sg13_hv_pmos w=20u l=1u as=6.8p ad=6.8p ps=40.68u pd=40.68u              ; 20 uA at gm/ID near 10
 XM10 gate nbias vss vss sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u             ; 20 uA sink also sets the falling slew of the gate
-XCC ota miller cap_cmim w=77.46u l=77.46u                                                       ; 9 pF Miller capacitor, with the pair sets the crossover near 1 to 3 MHz
+XCC ota miller cap_cmim w=77.46u l=77.46u                                                       ; 9 pF Miller capacitor, with the pair puts the crossover at 0.6 to 3 MHz
 XRZ miller gate vss rppd w=0.5u l=60u                                                           ; 30 kohm, zero near 590 kHz ahead of the output pole
 
 * SLEW BOOST SENSE PAIR
@@ -51,7 +51,7 @@ XM20 ota boostp vddh vddh sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=2
 
 * PASS DEVICE AND OUTPUT CAPACITOR
 XMPASS vreg gate vddh vddh sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u  ; 0.7 V overdrive at 1.4 mA limits loop gain, 1 um for output resistance
-XCOUT vreg vss cap_cmim w=81.65u l=81.65u m=15                                                  ; 150 pF, output pole 1.1 to 3 MHz at the start load
+XCOUT vreg vss cap_cmim w=81.65u l=81.65u m=15                                                  ; 150 pF, output pole 1.3 to 3 MHz at the start load
 
 * DIVIDER
 * The 0.4 mA divider also sets the rail resistance near 2.7 kohm, because the core
