@@ -1,18 +1,19 @@
 .subckt xo_limiter in outp outn vreg vss
 
 * INPUT COUPLING
-* The bias resistor's own noise reaches the gate unfiltered below the corner and moves the
-* threshold at 100 kHz offset. 50 kohm keeps it at 29 nV/rtHz for 17 uS of load on the base.
-XCIN in gate1 cap_cmim w=25.8u l=25.8u                      ; 1 pF, 11 % lost to the pair's gate
-XRIN bias1 gate1 vss rppd w=0.5u l=96u                      ; 50 kohm, corner near 3 MHz
-XCB1 bias1 vss cap_cmim w=36.5u l=36.5u                     ; 2 pF holds the reference gate at AC ground
+* Below its corner the bias resistor puts its whole noise on the gate, and the first pair
+* compresses enough to pass part of it to the edges. Its value is therefore kept low, and the
+* larger coupling capacitor holds its 40 MHz noise at the gate down.
+XCIN in gate1 cap_cmim w=44.7u l=44.7u                      ; 3 pF, about 9 % lost to the pair's gate
+XRIN bias1 gate1 vss rppd w=0.5u l=48u                      ; 25 kohm, 20 nV/rtHz, corner near 2 MHz, 33 uS on the base
+XCB1 bias1 vss cap_cmim w=81.6u l=81.6u                     ; 10 pF keeps the reference's noise off the gate at 40 MHz
 
 * FIRST PAIR
-XM1P stage1n gate1 tail1 vss sg13_lv_nmos w=28u l=0.7u ng=4 as=7.42p ad=5.32p ps=44.1u pd=29.5u   ; gm/ID 17 at 50 uA, 20 um2 for 1.3 mV sigma
-XM1N stage1p bias1 tail1 vss sg13_lv_nmos w=28u l=0.7u ng=4 as=7.42p ad=5.32p ps=44.1u pd=29.5u   ; matches XM1P
-XRL1P vreg stage1p vss rppd w=1.5u l=35.5u                  ; 6.2 kohm for a gain of 3.8, wide for matching
-XRL1N vreg stage1n vss rppd w=1.5u l=35.5u                  ; matches XRL1P
-XMT1 tail1 mirror1 vss vss sg13_lv_nmos w=16u l=1u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u        ; 8 x reference, 100 uA
+XM1P stage1n gate1 tail1 vss sg13_lv_nmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.64u pd=86.08u   ; 300 uA at high gm/ID sets the input noise, 40 um2
+XM1N stage1p bias1 tail1 vss sg13_lv_nmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.64u pd=86.08u   ; matches XM1P
+XRL1P vreg stage1p vss rppd w=1.5u l=10.7u                  ; 1.9 kohm, same drop as 5.6 kohm at a third of the current
+XRL1N vreg stage1n vss rppd w=1.5u l=10.7u                  ; matches XRL1P
+XMT1 tail1 mirror1 vss vss sg13_lv_nmos w=96u l=1u ng=48 as=18.84p ad=18.24p ps=118.9u pd=114.3u  ; 48 x reference, 600 uA
 
 * FIRST BIAS
 XRA1 vreg bias1 vss rppd w=0.5u l=77u                       ; 40 kohm, 12.5 uA reference
@@ -22,10 +23,12 @@ XMR1 mirror1 mirror1 vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u p
 * INTERSTAGE COUPLING
 * AC coupling removes the first pair's offset while that pair stays linear, which leaves the
 * second pair's offset as the main duty error.
-XC2P stage1p gate2p cap_cmim w=25.8u l=25.8u                ; 1 pF against the second pair's 150 fF
-XC2N stage1n gate2n cap_cmim w=25.8u l=25.8u                ; matches XC2P
-XR2P bias2 gate2p vss rppd w=0.5u l=192u                    ; 100 kohm, corner near 1.4 MHz
-XR2N bias2 gate2n vss rppd w=0.5u l=192u                    ; matches XR2P
+* The second pair slices, so the noise of these resistors at 100 kHz moves every edge. They are
+* kept low and the capacitors large enough to hold the corner well below 40 MHz.
+XC2P stage1p gate2p cap_cmim w=36.5u l=36.5u                ; 2 pF, 10 % lost to the second pair's gate
+XC2N stage1n gate2n cap_cmim w=36.5u l=36.5u                ; matches XC2P
+XR2P bias2 gate2p vss rppd w=0.5u l=19.2u                   ; 10 kohm, 13 nV/rtHz, corner near 8 MHz
+XR2N bias2 gate2n vss rppd w=0.5u l=19.2u                   ; matches XR2P
 
 * SECOND PAIR
 XM2P outn gate2p tail2 vss sg13_lv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u      ; gm/ID 20 for the sharpest switching
