@@ -11,17 +11,14 @@ Cload clk_out 0 0.5p
 Xpins xtal xc crystal_pins
 
 * MOTIONAL CURRENT
-* Each amplitude is held 4.2 us, seven regulator time constants, and the steps are
-* finest where the equilibrium falls at the five corners.
+* Each amplitude is held 4.2 us, seven regulator time constants. The steps are 50 uA
+* apart where the five corners reach their equilibrium and coarse elsewhere.
 Venv env 0 pwl(
-+ 0u 20u  4.2u 20u  4.25u 100u  8.4u 100u
-+ 8.45u 200u  12.6u 200u  12.65u 300u  16.8u 300u
-+ 16.85u 350u  21.0u 350u  21.05u 400u  25.2u 400u
-+ 25.25u 450u  29.4u 450u  29.45u 500u  33.6u 500u
-+ 33.65u 550u  37.8u 550u  37.85u 600u  42.0u 600u
-+ 42.05u 650u  46.2u 650u  46.25u 700u  50.4u 700u
-+ 50.45u 800u  54.6u 800u  54.65u 1000u  58.8u 1000u
-+ 58.85u 1400u  63.0u 1400u  63.05u 2000u  67.2u 2000u
++ 0u 20u  4.2u 20u  4.25u 200u  8.4u 200u
++ 8.45u 300u  12.6u 300u  12.65u 350u  16.8u 350u
++ 16.85u 400u  21.0u 400u  21.05u 450u  25.2u 450u
++ 25.25u 500u  29.4u 500u  29.45u 600u  33.6u 600u
++ 33.65u 1000u  37.8u 1000u
 + )
 Bmotional 0 drive I = v(env)*sin(2*pi*40e6*time)
 Vmot drive xc 0
@@ -35,7 +32,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xc) i(vmot) v(env) i(vvddh) i(vvdd)
-tran 0.25n 67.2u 0 0.25n
+tran 0.25n 37.8u 0 0.25n
 wrdata dipolar.data v(xc) i(vmot) v(env) i(vvddh) i(vvdd)
 .endc
 .end
