@@ -2,7 +2,7 @@ PYTHON ?= python3
 YOSYS ?= yosys
 SIGNOFF ?= signoff
 
-.PHONY: main test rtl setup signoff crossings clean
+.PHONY: main test rtl setup signoff crossings limiter_noise clean
 
 # The whole oscillator at tt: power-up, edges and envelope growth.
 main: setup rtl
@@ -17,6 +17,11 @@ signoff: setup rtl
 # Shortest benches at the crossings of the ranges, outside CI; figures go to doc/records.rst.
 crossings: setup rtl
 	$(SIGNOFF) sim crossings/crossings.toml negres clock ldo_trim ldo_loop startup -j 4 --out build/crossings
+
+# The limiter's share of L(100 kHz) by tone injection, outside CI; figures go to doc/records.rst.
+# Each corner runs two ngspice jobs of its own, so corners run one at a time.
+limiter_noise: setup rtl
+	$(SIGNOFF) sim noise/limiter.toml limiter_noise -j 1 --out build/limiter_noise
 
 setup: build/setup.stamp
 

@@ -9,11 +9,13 @@ XRIN bias1 gate1 vss rppd w=0.5u l=48u                      ; 25 kohm, 20 nV/rtH
 XCB1 bias1 vss cap_cmim w=81.6u l=81.6u                     ; 10 pF keeps the reference's noise off the gate at 40 MHz
 
 * FIRST PAIR
-XM1P stage1n gate1 tail1 vss sg13_lv_nmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.64u pd=86.08u   ; 300 uA at high gm/ID sets the input noise, 40 um2
+XM1P stage1n gate1 tail1 vss sg13_lv_nmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.64u pd=86.08u   ; 150 uA at high gm/ID sets the input noise, 40 um2
 XM1N stage1p bias1 tail1 vss sg13_lv_nmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.64u pd=86.08u   ; matches XM1P
-XRL1P vreg stage1p vss rppd w=1.5u l=10.7u                  ; 1.9 kohm, same drop as 5.6 kohm at a third of the current
-XRL1N vreg stage1n vss rppd w=1.5u l=10.7u                  ; matches XRL1P
-XMT1 tail1 mirror1 vss vss sg13_lv_nmos w=96u l=1u ng=48 as=18.84p ad=18.24p ps=118.9u pd=114.3u  ; 48 x reference, 600 uA
+XRL1P vreg stage1p vss rppd w=1.5u l=21.4u                  ; 3.8 kohm, 0.57 V drop
+XRL1N vreg stage1n vss rppd w=1.5u l=21.4u                  ; matches XRL1P
+* The tail's reference follows VREG, so the tail adds to the load ramp that the regulator
+* must follow at power-up. At 600 uA the power-up run stopped at ff_cold, so it is 300 uA.
+XMT1 tail1 mirror1 vss vss sg13_lv_nmos w=48u l=1u ng=24 as=9.64p ad=9.04p ps=61.0u pd=56.5u     ; 24 x reference, 300 uA
 
 * FIRST BIAS
 XRA1 vreg bias1 vss rppd w=0.5u l=77u                       ; 40 kohm, 12.5 uA reference
