@@ -24,6 +24,19 @@ Core and amplitude regulator
   cut the bias resistor to 50 kohm and put 10 pF on the reference node. The equilibrium then
   fell from about 850 to 555 uA at tt.
 
+- **Regulator lost its authority when hot.** With an 8:1 sink mirror the saturated detector
+  could pull gref only to 0.16 V at ff_hot, so the sink still passed about 100 uA at 1 mA of
+  motional current, and Rd there was -13.7 ohm (dipolar, ff_hot). The mirror is now 32:1, so the
+  detector only has to absorb a small reference and gref falls to 63 to 76 mV. The detector
+  sits 3.7 % of a VBE under its replica (XRDN), an offset that shrinks as VBE falls when hot and
+  so offsets the growth of VT. Rd at 1 mA is now +2.3 to +4.9 ohm and the equilibrium 411 to
+  445 uA over the five corners (dipolar, every corner).
+- **Detector coupling rang near 2 MHz.** The base steps with the emitter whenever the sink
+  current moves, and 1 pF into 50 kohm passed that step to the detector as if the amplitude had
+  changed. The core's amplitude loop then rang at 1.6 to 2 MHz (ff_cold and ss_cold) and carried
+  the ring onto the rail. 0.25 pF into 25 kohm puts the high-pass corner near 25 MHz, and the
+  ring is gone from the dipolar steps and from the rail.
+
 Regulator
 ---------
 
@@ -40,9 +53,28 @@ Regulator
   now injects 3 mV tones, repeats the run without tones and subtracts it, and starts the tones
   at 25 kHz because the crossover at ss_hot is near 30 kHz.
 - **Rail oscillation at ss_cold.** With 200 pF on the rail and a 10 pF Miller capacitor, the
-  settled core load made the rail ring at 300 to 475 kHz with up to 400 mV peak to peak. A stiff
-  rail under the same core did not ring. We raised the output capacitance to 400 pF and the
-  Miller capacitor to 15 pF. This doubles the plan's output capacitor area.
+  settled core load made the rail ring at 300 to 475 kHz with up to 400 mV peak to peak, and
+  400 pF was fitted to stop it. The ring came from the core's amplitude loop near 1.7 MHz
+  (detector coupling above), not from the regulator. With the core fixed, the first-cut
+  regulator on 200 pF no longer rings, and the output is back to 150 pF.
+- **Loop was one slow pole.** A 4 uA tail into a 3/24 um pair left 7.6 dB of loop gain at
+  100 kHz (tt), and the crossover sat at 16 to 37 kHz, so the rail settled with a time constant
+  near 5 us. An intermediate set of values with the Miller zero near 230 kHz left the loop gain
+  flat at 2 to 7 dB from 100 kHz to 1 MHz, a slow doublet. The tail is now 16 uA into a 24/3 um
+  pair with the mirrors scaled by four, the Miller capacitor 9 pF with a 30 kohm zero near
+  590 kHz, and the rail 150 pF. A slew boost four times stronger made ss_hot worse (1.71 V peak)
+  and was not kept.
+- **Tap switches conducted without VDD.** With VDD absent the PMOS halves of the tap switches had
+  gate and well at 0 V and the taps at 0.6 V, so all eight conducted and fb sat between tap3 and
+  tap4. The rail settled 1.5 % low at ss_cold on that alone. The select inverters and the PMOS
+  wells now sit on VREG, so every switch is off without VDD and XRHOLD sets fb. At ss_hot the
+  rail error before VDD fell from 3.59 to 2.64 % (startup, ss_hot).
+- **Rail still following the load ramp before VDD.** The core's start sink and the limiter's
+  tails take their references from VREG. Once the rail arrives, the sink ramps up behind its
+  0.6 us filter and pulls the rail down, and the OTA follows that ramp with a velocity error of
+  Cc S / gm1. At ss_cold the rail is still 3.3 % low 2.5 us after VDDH settles. More gm1/Cc is
+  capped by the phase margin at ff_cold. A constant-gm tail was proposed and rejected in review
+  (doc/design_review.rst, L1 to L3). The next step is to feed those references from VDDH (L7).
 - **Trim error over mismatch.** Small mirrors gave up to 9.8 % of rail error after trim, because
   mirror errors divide by the small gm of the input pair. Low-gm/ID mirrors (2/16 and 4/16 um)
   and a 3/24 um input pair bring the worst of 30 samples to 1.56 %.
@@ -51,6 +83,29 @@ Regulator
   bias resistor, which limits the rejection at 1 MHz to about 25 dB. A 1 us RC filter on that
   sink's gate gave 32.7 dB but held the pass gate high for 1.5 us at power-up, so the rail took
   7 us to settle. The filter was removed, and the stretch row rail_rejection stays unmet.
+
+Regulator loop poles
+--------------------
+
+The loop is broken at fb, and the rail returns through the tap divider (beta near 0.5).
+
+- Dominant pole: the first stage's output resistance against Cc, multiplied by the second
+  stage. The loop gain at 1 Hz is 100 to 105 dB, so the loop is an integrator from a few Hz up,
+  with the coefficient gm1 gm_pass beta / Cc.
+- Miller zero: 30 kohm with 9 pF, near 590 kHz, below the output pole at every corner.
+- Output pole: 150 pF against the loaded rail. At the start load the rail is 350 to 800 ohm
+  (open-loop .ac of the loaded rail), so the pole is at 1.3 to 3 MHz. At the settled load the
+  detector makes the sink fall as the rail rises, the rail rises to 1.2 to 7 kohm at low
+  frequency, and the pole falls to tens of kHz.
+- Load doublet: the core's sink filter (200 kohm, 3.3 pF, near 250 kHz) makes the core look
+  partly inductive, and the rail impedance rises 10 to 25 % towards 300 kHz. The Miller zero
+  covers it.
+- Higher poles: the pass gate against the second stage, and the nulling resistor against the
+  ota node. Together they cost about 30 degrees at 3 MHz.
+
+ff_cold has the highest start crossover (about 3 MHz) and the least margin, so it caps gm1/Cc.
+ss_hot has the least loop gain at 100 kHz. The crossovers and margins of the final circuit are
+in the README.
 
 Clock path
 ----------
@@ -68,6 +123,16 @@ Clock path
 - **Failed measures in the clock bench.** Measures written as ``.meas ... param=`` were
   evaluated again after the control block and printed as failed. All measures now run in the
   control block, each preset to -1, and no figure is printed when an edge is missing.
+
+- **Bias networks set the limiter's noise.** Each pair's bias resistors put their whole thermal
+  noise on the gates at 100 kHz, and the slicing turns it into edge timing. The second pair's
+  bias fell from 100 to 10 kohm with 2 pF coupling, the input bias from 50 to 25 kohm with 3 pF,
+  and the reference node has 10 pF. The pairs' own noise near 40 MHz is then the largest term,
+  so the first pair grew to 80/0.5 um.
+- **A 600 uA first tail stopped the power-up run.** Its reference hangs on VREG, so the extra
+  current adds to the load ramp at power-up. With 600 uA the startup bench stopped at ff_cold
+  with 'timestep too small' at 7 us, and the rail error before VDD was 3.32 % at ss_cold. At
+  300 uA the run completes at every corner, for 0.9 dB more limiter noise at tt.
 
 Simulation
 ----------

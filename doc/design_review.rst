@@ -111,3 +111,127 @@ each case.
      - The phase-noise estimate must add the noise at the offset frequency, through the edge
        slope, to the noise near 40 MHz. The model is not built yet.
      - ``phase_noise_floor`` (stretch), listed in signoff/pending
+
+Review of the first cut
+-----------------------
+
+A second review read every netlist and bench of the first cut, ran ``.ci/run`` on a clean clone,
+saved the startup deck's inner nodes at ss_hot, and read the dipolar tables of all five corners
+step by step. Its findings are T1 to T7. A proposed change of the regulator's architecture was
+then reviewed by a reviewer who took no part in the regulator's design, with scratch
+simulations of its own. Those findings are L1 to L7. All figures are from schematic
+simulation, and doc/records.rst gives the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - T1
+     - serious
+     - The regulator loop behaves as one slow pole. Its crossover was 15.8 to 37 kHz at the start
+       load, so the rail settled with a time constant near 5 us: 5.97 % low at 10 us at ss_hot,
+       and 7.6 to 18.4 % low before VDD arrived. The core's references hang on VREG, so the
+       plant is not one pole, and 400 pF had been added to stop a ring at ss_cold.
+     - OTA tail 4 to 16 uA with the mirrors scaled, 9 pF Miller capacitor with a 30 kohm zero
+       near 590 kHz, 150 pF on the rail. The ring at ss_cold was the core's own amplitude loop
+       near 1.7 MHz, fixed in the core (T2), so the 400 pF went. ``ldo_loop`` now prints both
+       crossovers, with tones from 50 kHz to 3.525 MHz in steps of at most 1.5. The rail before
+       VDD is still 3.30 % low at ss_cold (L7), so that row stays open there.
+     - ``ldo_phase_margin``, ``ldo_startup``, ``ldo_startup_novdd`` at every corner; the miss
+       at ss_cold is listed in signoff/pending
+   * - T2
+     - serious
+     - At ff_hot Rd was still -13.7 ohm at 1 mA and the equilibrium sat where Rd moved 6 ohm per
+       100 uA, so a crystal under about 14 ohm would run past 1 mA. The equilibrium spread from
+       397 to 749 uA.
+     - Sink mirror 32:1, so the saturated detector has only a small reference to absorb, and a
+       detector held a fixed fraction of a VBE under its replica, which offsets the growth of VT
+       when hot. The detector coupling fell from 1 pF to 0.25 pF, which removed a 2 MHz ring.
+     - ``regulator_authority`` (new project row), ``motional_current``, ``rd_small_signal``,
+       the frequency goals
+   * - T3
+     - serious
+     - The limiter's bias resistors put their full noise on the gates at 100 kHz. The review
+       estimated -157 dBc/Hz from the first pair's bias, -145 dBc/Hz from the second pair's and
+       -144 to -147 dBc/Hz from the pairs near 40 MHz.
+     - Second pair's bias 100 kohm to 10 kohm with 2 pF coupling, input bias 25 kohm with 3 pF,
+       first pair 80/0.5 um at 300 uA. Tone injection is now product code
+       (``bleu_quartz/injection.py``, ``make limiter_noise``). The total is -145.5 dBc/Hz at tt
+       and -143.7 dBc/Hz at ss_hot, so the case stays open. A 600 uA first tail gave 1 dB more
+       but stopped the power-up run at ff_cold.
+     - ``limiter_noise`` in doc/records.rst, listed in signoff/pending
+   * - T4
+     - minor
+     - Every bench raised VDDH first.
+     - ``power_order`` raises VDD at 0 to 1 us and VDDH at 2 to 3 us, with the crystal started
+       at 200 uA.
+     - ``power_order_peak``, ``power_order_rail``, ``power_order_sustain``
+   * - T5
+     - minor
+     - CI took 27 to 39 minutes, and the 16-step dipolar deck took about 15 minutes a corner.
+     - Nine steps of 4.2 us, 50 uA apart from 350 to 500 uA where every corner crosses, with the
+       1 mA step kept. The doubled-step run on the whole circuit moved nothing measurable.
+     - CPU times and the doubled-step run in doc/records.rst
+   * - T6
+     - minor
+     - The loaded regulator was written out in three benches.
+     - ``loaded_regulator`` in benches/board.inc.
+     - ``ldo_loop``, ``ldo_psrr``, ``ldo_trim``
+   * - T7
+     - minor
+     - The locked limits of the drawn core and limiter were missing from the project.
+     - Copied into signoff/.
+     - ``signoff lock``
+   * - L1
+     - serious
+     - The proposal biased the OTA tail from a constant-gm reference to raise gm1 at ss_hot. At
+       ss_hot the input pair has 88 mV above vdsat and gm/ID of 6.3, so gm1 grows only as the
+       square root of the tail, and 1.5 times the tail made the error before VDD worse (4.17 %
+       against 3.80 %).
+     - The change was not built.
+     - none, proposal rejected
+   * - L2
+     - minor
+     - From .op, gm1 and the pass gm spread 5.2 and 4.8 dB over the corners and the rail
+       impedance takes back 7.3 dB, so even an ideal constant-gm bias gains at most 3.3 dB at
+       ss_hot.
+     - As L1.
+     - none, proposal rejected
+   * - L3
+     - serious
+     - The constant-gm reference had no designed start-up. With the tail dead, the rail rested
+       on the slow boost alone (6.0 % low at ff_cold) and nothing else would fail.
+     - As L1.
+     - none, proposal rejected
+   * - L4
+     - minor
+     - The proposal claimed 60 degrees or more away from ff_cold, while ss_cold settled had
+       57.2 degrees.
+     - ``ldo_loop`` is run at all five corners with the final loads.
+     - ``ldo_phase_margin``
+   * - L5
+     - minor
+     - With VDD absent the PMOS halves of the tap switches conducted with gate and well at 0 V,
+       which pulled fb between tap3 and tap4 and cost 1.53 % of rail at ss_cold and 0.37 % at
+       ss_hot.
+     - The tap-select inverters and the PMOS wells moved to VREG, so every switch is off without
+       VDD and the hold resistor alone sets fb.
+     - ``ldo_startup_novdd``, ``ldo_trim``, ``ldo_trim_mismatch``
+   * - L6
+     - minor
+     - The proposal's runs used a core that its own clone did not hold.
+     - Every run in doc/records.rst is made on the committed circuits.
+     - doc/records.rst
+   * - L7
+     - serious
+     - The start ramp of the core's sink copies the rail's own rise, because the core's and the
+       limiter's references hang on VREG. References fed from a rail-independent ramp gave
+       2.05 % before VDD at ss_hot, but 47 degrees at ff_cold.
+     - Not built. It needs a VDDH port on xo_core and xo_limiter and a new compensation, as its
+       own reviewed change.
+     - listed in signoff/pending

@@ -69,11 +69,218 @@ ff_cold, 749 uA at ss_hot. At tt the 0.25 ns step moved the equilibrium from 557
 556.7 uA and the pulling from 134.97 to 135.09 ppm against the 0.5 ns step.
 
 A run of the core alone (ideal 1.2 V rail, tt) with every step held 5 us instead of 2.5 us
-moved Rd by less than 1 ohm at every amplitude, with the 0.6 us regulator filter. The doubled
-run has not been repeated on the whole circuit with the final 4.2 us steps.
+moved Rd by less than 1 ohm at every amplitude, with the 0.6 us regulator filter.
 
-CPU time of the other benches at tt, whole circuit: startup 140 s, clock 45 s, ldo_loop about
-260 s, ldo_psrr 3 s, ldo_trim 10 s a run, negres under 2 s.
+Dipolar steps for the final core
+--------------------------------
+
+Once the core's amplitude regulator had its final values, every corner crossed -Rm between
+398 and 445 uA, and Rd was flat from 500 uA up. The deck now holds nine amplitudes of
+4.2 us each (20, 200, 300, 350, 400, 450, 500, 600 and 1000 uA, 37.8 us), 50 uA apart from
+350 to 500 uA and with the 1 mA step of the ``regulator_authority`` row kept. Every hold is
+still seven time constants of the 0.6 us regulator filter.
+
+We ran three decks side by side on the whole circuit at tt (final core and regulator, the
+limiter of the 600 uA first tail described under Limiter noise), each as its own ngspice
+job with one thread, through ``signoff sim`` with a scratch configuration that named the extra
+decks. The doubled deck is the nine-step deck with every hold 8.4 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - run time
+     - equilibrium
+     - pulling
+     - Rd at 450 uA
+     - Rd at 1 mA
+   * - 16 steps of 4.2 us (before)
+     - 10 min 27 s CPU
+     - 428.43 uA
+     - 133.73 ppm
+     - -10.5 ohm
+     - 3.97 ohm
+   * - 9 steps of 4.2 us
+     - 5 min 58 s wall
+     - 428.43 uA
+     - 133.73 ppm
+     - -10.5 ohm
+     - 3.97 ohm
+   * - 9 steps of 8.4 us
+     - 11 min 48 s wall
+     - 428.39 uA
+     - 133.73 ppm
+     - -10.4 ohm
+     - 3.97 ohm
+
+The nine-step deck takes 43 % less time than the sixteen-step one and gives the same
+equilibrium. Doubling every hold moved the equilibrium by 0.01 % and Rd next to the crossing
+by 0.1 ohm, within the 1 % and 1 ohm allowed.
+
+Regulator error before VDD
+--------------------------
+
+The row ``ldo_startup_novdd`` takes the rail's mean from 3.5 to 4 us in the startup bench,
+2.5 us after VDDH settles and 1 us before VDD starts. These attempts were made, each run with
+``signoff sim signoff/xo.toml startup --corner C`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - rail error before VDD
+   * - first cut: slow Miller loop with a dead-zone slew boost
+     - 7.6 % (ff_cold) to 18.4 % (ss_hot), 11.8 % at tt
+   * - loop redesigned (16 uA tail, 9 pF with 30 kohm, 150 pF), first-cut limiter
+     - 0.30 to 2.80 % at four corners, 3.80 % at ss_hot
+   * - as above with the limiter's 600 uA first tail
+     - 3.59 % at ss_hot
+   * - tap switches on VREG, 600 uA first tail
+     - 2.64 % at ss_hot, 3.32 % at ss_cold, and the run stopped at ff_cold
+   * - tap switches on VREG, first-cut limiter
+     - 2.94 % at ss_cold, 3.02 % at ss_hot
+   * - tap switches on VREG, 300 uA first tail (kept)
+     - 2.74 % at ss_hot, 3.30 % at ss_cold
+
+A constant-gm bias of the OTA tail was also proposed. The review emulated it in scratch runs
+and rejected it (doc/design_review.rst, L1 to L3): with 1.5 times the tail the error at ss_hot
+rose to 4.17 %, and even an ideal constant-gm bias left 2.54 %. References fed from a
+rail-independent ramp in a scratch emulation gave 2.05 % at ss_hot but 47 degrees of margin at
+ff_cold. The row stays open at ss_cold.
+
+Limiter noise
+-------------
+
+``make limiter_noise`` (``noise/limiter.toml``, ``bleu_quartz/injection.py``) puts a 10 mV,
+100 kHz sine in series with one bias resistor at a time, between the resistor and the gate it
+biases, with the dipolar source held at the corner's equilibrium current. The rising edges of
+clk_out over 0.5 to 10.5 us are fitted against a run without the tone, which gives the
+conversion K in rad/V. Each resistor's share is K^2 e^2 / 2 with e its .noise density at the
+gate. The pairs' own noise at 100 kHz, referred to each pair's input, takes the conversion of
+the resistor on the same gate. The pairs' noise near 40 MHz, referred to the base, counts as
+e^2 / A^2 with A the base amplitude. Half of an additive noise's power is phase noise and it
+falls in both sidebands, so this is 3 dB above the e^2 / (2 A^2) that the first review used.
+A tone on the shared bias node reaches both gates as common mode, so every tone goes into one
+resistor of a pair.
+
+Final circuit (300 uA first tail), schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - tt, 428 uA
+     - ss_hot, 425 uA
+   * - base amplitude
+     - 91.8 mV
+     - 84.5 mV
+   * - XRIN (25 kohm): K, density, share
+     - 0.90 rad/V, 20.1 nV/rtHz, -157.8 dBc/Hz
+     - 0.45 rad/V, 23.0 nV/rtHz, -162.5 dBc/Hz
+   * - XR2P (10 kohm)
+     - 1.40 rad/V, 12.8 nV/rtHz, -157.9 dBc/Hz
+     - 1.31 rad/V, 14.7 nV/rtHz, -157.3 dBc/Hz
+   * - XR2N (10 kohm)
+     - -1.39 rad/V, 12.8 nV/rtHz, -158.0 dBc/Hz
+     - -1.31 rad/V, 14.7 nV/rtHz, -157.3 dBc/Hz
+   * - first pair at 100 kHz
+     - 10.2 nV/rtHz, -163.7 dBc/Hz
+     - 11.8 nV/rtHz, -168.3 dBc/Hz
+   * - second pair at 100 kHz
+     - 13.4 nV/rtHz, -157.5 dBc/Hz
+     - 15.5 nV/rtHz, -156.8 dBc/Hz
+   * - pairs near 40 MHz
+     - 4.23 nV/rtHz, -146.7 dBc/Hz
+     - 5.10 nV/rtHz, -144.4 dBc/Hz
+   * - limiter total
+     - -145.5 dBc/Hz
+     - -143.7 dBc/Hz
+
+The standard error of each conversion was 0.003 to 0.009 rad/V. The total misses the
+-150 dBc/Hz aimed at by 4.5 dB at tt and 6.3 dB at ss_hot, and the pairs' noise near 40 MHz is
+the largest term. It falls only with more first-pair current, and that current's reference
+hangs on VREG. The attempts, all with the same method:
+
+.. list-table::
+   :header-rows: 1
+
+   * - limiter
+     - motional current
+     - total at tt
+   * - first pair at 200 uA, input bias 100 kohm, second bias 20 kohm
+     - 560 uA
+     - -144.0 dBc/Hz
+   * - first pair at 400 uA, input bias 25 kohm with 2 pF, second bias 10 kohm
+     - 560 uA
+     - -146.7 dBc/Hz
+   * - first pair at 600 uA, input bias 25 kohm with 3 pF, second bias 10 kohm
+     - 560 uA
+     - -148.2 dBc/Hz (-148.1 at ss_hot, 750 uA)
+   * - as above
+     - 428 uA
+     - -146.4 dBc/Hz
+   * - first cut's first pair (100 uA) with the final bias networks
+     - 428 uA
+     - -141.4 dBc/Hz
+   * - final, first pair at 300 uA
+     - 428 uA
+     - -145.5 dBc/Hz
+
+The 600 uA first tail was not kept because the power-up run stopped at ff_cold with it (see
+doc/design_notes.rst). The core's equilibrium fell from 560 to 428 uA in the same change
+that gave the regulator its authority at 1 mA, which raised the total with the 600 uA tail
+from -148.2 to -146.4 dBc/Hz.
+
+Crossings of the ranges
+-----------------------
+
+``make crossings`` ran the shortest benches (negres, clock, ldo_trim, ldo_loop, startup) once
+on the final schematic at the crossings of the specification's ranges. Slow and cold is the
+sign-off corner ss_cold. The other three are ff_hot_low (ff, bcs passives and HBT, 85 C, VDD
+1.08 V, VDDH 2.97 V), ss_bcs_hot (ss devices with bcs passives and HBT, 1.08 and 2.97 V, 85 C)
+and ff_wcs_cold (ff devices with wcs passives and HBT, 1.32 and 3.63 V, -40 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ff_hot_low
+     - ss_bcs_hot
+     - ff_wcs_cold
+   * - negres Rd
+     - -254 ohm
+     - -224 ohm
+     - -262 ohm
+   * - clock rise, fall, duty
+     - 103 ps, 112 ps, 49.9 %
+     - 154 ps, 156 ps, 49.4 %
+     - 70 ps, 73 ps, 49.8 %
+   * - ldo_trim error
+     - 0.60 %
+     - 0.62 %
+     - 0.65 %
+   * - ldo_loop start crossover, margin
+     - 1.19 MHz, 75.5 deg
+     - 0.92 MHz, 79.2 deg
+     - 2.61 MHz, 52.6 deg
+   * - ldo_loop settled crossover, margin
+     - 0.89 MHz, 75.2 deg
+     - 0.87 MHz, 77.6 deg
+     - 1.54 MHz, 71.0 deg
+   * - startup edges, growth
+     - 40, +7.8 %
+     - 40, +6.2 %
+     - 40, +10.5 %
+   * - startup rail error at the end, before VDD, peak
+     - 0.59 %, 1.83 %, 1.24 V
+     - 0.58 %, 0.68 %, 1.22 V
+     - 0.64 %, 1.05 %, 1.30 V
+
+Every row of these benches is met at the three crossings. ff_wcs_cold has the least phase
+margin, as ff_cold does among the sign-off corners.
+
+CPU time of the other benches at tt, whole circuit, measured on the first cut: startup 140 s,
+clock 45 s, ldo_loop about 260 s, ldo_psrr 3 s, ldo_trim 10 s a run, negres under 2 s.
 
 CI wall time
 ------------

@@ -4,13 +4,13 @@ bleu-quartz
 bleu-quartz is a 40 MHz crystal oscillator macro on IHP SG13G2. It clocks the SerDes
 reference PLL of an Ethernet PHY. A grounded-collector npn13G2 Colpitts core sustains a
 fundamental AT-cut crystal on a 1.2 V core rail, which an LDO makes from VDDH. An amplitude
-regulator holds the crystal current near 0.5 mA, so that the start-up margin and the drive
+regulator holds the crystal current near 0.43 mA, so that the start-up margin and the drive
 level are set apart. A limiter squares the base signal, and a tapered CMOS buffer drives the
 PLL input from the chip's own 1.2 V supply.
 
 ```
  VDDH 3.3 V ──┬──────────────────────────────┐
- VREF 0.6 V ──┤ xo_ldo  OTA + hv PMOS pass    │ VREG 1.2 V (core rail, 200 pF)
+ VREF 0.6 V ──┤ xo_ldo  OTA + hv PMOS pass    │ VREG 1.2 V (core rail, 150 pF)
  trim[2:0] ─ xo_trim ─ sel[7:0] ─┘            ├───────────────┬───────────────┐
                                               │               │               │
  XTAL pin ── bond, pad ── crystal to VSS ── xo_core ── base ─ xo_limiter ─ p/n ─ xo_buffer ── CLK_OUT (0.5 pF)
@@ -27,27 +27,37 @@ Rm = -Rd and Lm w - 1/(Cm w) = -Xd by `bleu_quartz/dipolar.py`.
 ## Results
 
 All figures come from schematic simulation (no layout is extracted yet), run by
-`signoff run signoff/xo.toml` on a clean clone (`.ci/run`) at the five corners of the specification. The corners are tt
+`signoff run signoff/xo.toml` at the five corners of the specification. The corners are tt
 (27 C, VDD 1.2 V, VDDH 3.3 V), ss_cold and ss_hot (ss, wcs passives and HBT, 1.08 and
 2.97 V, -40 and 85 C), and ff_cold and ff_hot (ff, bcs, 1.32 and 3.63 V, -40 and 85 C).
 
 | row | bench | limit | tt | worst corner |
 |---|---|---|---|---|
 | full-swing rising edges in the last 1 us | startup | 39 to 41 | 40 | 40 at every corner |
-| envelope growth over the last 4 us | startup | at least 0 % | +10.4 % | +7.6 % (ss_hot) |
-| small-signal Rd at 40 MHz, with C0 | negres | at most -125 ohm | -247 ohm | -171 ohm (ss_hot) |
-| equilibrium motional current | dipolar | 200 to 1000 uA | 557 uA | 397 uA (ff_cold) to 749 uA (ss_hot) |
-| frequency above fs | dipolar | within 25 ppm of tt | 135.1 ppm | +12.0 ppm (ff_cold), -10.0 ppm (ss_hot) |
-| power at the equilibrium amplitude | dipolar | at most 5.5 mW | 3.32 mW | tt only |
+| envelope growth over the last 4 us | startup | at least 0 % | +8.7 % | +5.7 % (ss_hot) |
+| small-signal Rd at 40 MHz, with C0 | negres | at most -125 ohm | -258 ohm | -158 ohm (ss_hot) |
+| equilibrium motional current | dipolar | 200 to 1000 uA | 428 uA | 410 uA (ff_hot) to 445 uA (ss_cold) |
+| Rd at 1 mA of motional current (project row) | dipolar | at least 0 ohm | +4.1 ohm | +2.4 ohm (ff_hot) |
+| frequency above fs | dipolar | within 25 ppm of tt | 133.9 ppm | +11.9 ppm (ff_cold), -10.0 ppm (ss_hot) |
+| power at the equilibrium amplitude | dipolar | at most 5.5 mW | 3.80 mW | tt only |
 | rise time, 10 to 90 % into 0.5 pF | clock | at most 200 ps | 103 ps | 157 ps (ss_hot) |
 | fall time, 90 to 10 % into 0.5 pF | clock | at most 200 ps | 103 ps | 160 ps (ss_hot) |
-| duty cycle | clock | 45 to 55 % | 49.5 % | 49.2 % (ff_cold), 49.2 to 49.8 % over 30 mismatch samples |
-| LDO phase margin, worse of start and settled load | ldo_loop | at least 50 deg | 86 deg | 78 deg (ss_hot) |
-| rail error after trim | ldo_trim | at most 3 % | 0.83 % | 1.01 % (ff_hot), 1.56 % (worst of 30 mismatch samples) |
-| rail error at the end of power-up | startup | at most 3 % | 1.2 % | 6.0 % (ss_hot), open |
-| rail peak during power-up | startup | at most 1.5 V | 1.19 V | 1.23 V (ff_cold) |
-| rail error before VDD arrives | startup | at most 3 % | 11.8 % | 18.4 % (ss_hot), open |
-| rejection of VDDH at 1 MHz (stretch) | ldo_psrr | at least 30 dB | 25.2 dB | 24.0 dB (ff_hot), open |
+| duty cycle | clock | 45 to 55 % | 49.6 % | 49.5 % (ss_hot), 49.3 to 49.8 % over 30 mismatch samples |
+| LDO phase margin, worse of start and settled load | ldo_loop | at least 50 deg | 67.5 deg | 54.3 deg (ff_cold) |
+| LDO start-load crossover (printed, no row) | ldo_loop | | 1.69 MHz | 0.92 (ss_hot) to 2.99 MHz (ff_cold) |
+| LDO settled-load crossover (printed, no row) | ldo_loop | | 0.96 MHz | 0.62 (ss_hot) to 2.22 MHz (ff_cold) |
+| rail error after trim | ldo_trim | at most 3 % | 0.62 % | 0.85 % (ss_hot), 1.03 % (worst of 30 mismatch samples) |
+| rail error at the end of power-up | startup | at most 3 % | 0.63 % | 0.68 % (ss_cold) |
+| rail peak during power-up | startup | at most 1.5 V | 1.22 V | 1.32 V (ss_cold) |
+| rail error before VDD arrives (project row) | startup | at most 3 % | 0.04 % | 3.30 % (ss_cold), open |
+| rail peak, VDD first (project row) | power_order | at most 1.5 V | 1.27 V | 1.40 V (ss_cold) |
+| rail error at the end, VDD first (project row) | power_order | at most 3 % | 0.64 % | 0.69 % (ss_cold) |
+| envelope growth, VDD first (project row) | power_order | at least 0 % | +9.3 % | +5.7 % (ss_hot) |
+| rejection of VDDH at 1 MHz (stretch) | ldo_psrr | at least 30 dB | 32.4 dB | 27.8 dB (ss_hot), open |
+
+The limiter's share of the phase noise at 100 kHz, from `make limiter_noise` (schematic),
+is -145.5 dBc/Hz at tt and -143.7 dBc/Hz at ss_hot, against the -150 dBc/Hz aimed at. The
+crossings of the ranges (`make crossings`) meet every row of their benches.
 
 The Python model, the phase-noise estimate, the decoder's own bench and flow, and the drawn
 core are not built yet. Every open row and part stands in `signoff/pending` with its reason.
@@ -75,12 +85,15 @@ Two commands do all the set-up (Python packages, the decoder netlist) and the wo
 
 ```
 make main    # the whole oscillator at tt: power-up, clock edges and envelope growth
-make test    # the unit tests of the dipolar solver and the waveform fits
+make test    # the unit tests of the dipolar solver, the waveform fits and the edge timing
 ```
 
-`make main` exits non-zero while any row that the startup bench prints is missed (today
-`ldo_startup_novdd`). `make signoff` runs `signoff run signoff/xo.toml` over every corner and mismatch sample, as
-CI does (`.ci/run`). Open items stand in `signoff/pending`, each with its reason.
+`make main` exits non-zero when a row that the startup bench prints is missed at tt.
+`make signoff` runs `signoff run signoff/xo.toml` over every corner and mismatch sample, as
+CI does (`.ci/run`). Open items stand in `signoff/pending`, each with its reason. Two longer
+runs stay outside CI, and their figures are in doc/records.rst: `make crossings` runs the
+shortest benches at the crossings of the specification's ranges, and `make limiter_noise`
+measures the limiter's share of the phase noise at 100 kHz by tone injection.
 
 ## Layout of the repository
 
@@ -89,7 +102,8 @@ CI does (`.ci/run`). Open items stand in `signoff/pending`, each with its reason
 | circuits/ | one SPICE subcircuit per block, and xo_top |
 | rtl/ | the trim decoder and its Yosys script |
 | benches/ | the ngspice testbenches that signoff runs |
-| bleu_quartz/ | the dipolar solver and the waveform fits |
+| bleu_quartz/ | the dipolar solver, the waveform fits, edge timing and the limiter's noise injection |
+| crossings/, noise/ | configurations of the runs outside CI |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | design review, design notes and recorded runs |
 | tests/ | unit tests, test inputs (cases/) and planted faults (faults/) |
