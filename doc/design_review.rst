@@ -91,25 +91,26 @@ each case.
      - With a 100 kHz crossover the OTA slews about 10 mV/us, so the rail is still far from
        1.2 V at the end of the startup bench and the peak row tests nothing.
      - A slew boost in the OTA that conducts only for large input differences. The startup
-       bench keeps VDD at zero until 4 us and measures the rail there too. The rail still
-       settles too slowly (up to 18 % low before VDD, 6 % low at 10 us at ss_hot), so the case
-       stays open.
-     - ``ldo_startup``, ``ldo_startup_peak``, ``ldo_startup_novdd``; both misses are listed in
-       signoff/pending
+       bench keeps VDD at zero until 4 us and measures the rail there too. The boost alone left
+       the rail up to 18 % low before VDD, and the loop was redesigned under T1 below.
+     - ``ldo_startup``, ``ldo_startup_peak``, ``ldo_startup_novdd``; the remaining miss before
+       VDD at ss_cold is listed in signoff/pending
    * - S2
      - minor
      - A PMOS pair with an NMOS mirror load holds the pass gate to VSS, so VDDH ripple is
        amplified (about +18 dB at 1 MHz).
      - The pair folds into a PMOS mirror on VDDH, followed by a PMOS second stage with its
-       Miller capacitor referenced to VDDH. The rejection is now 24 to 26 dB, still short of
-       30 dB because the pass gate's sink follows VDDH.
+       Miller capacitor referenced to VDDH. After the loop redesign of T1 the rejection is
+       27.8 dB at ss_hot and 31.9 to 37.2 dB elsewhere, short of 30 dB at ss_hot because the
+       pass gate's sink follows VDDH.
      - ``rail_rejection`` (stretch), listed in signoff/pending
    * - S3
      - minor
      - The limiter's bias resistor puts its own noise at 100 kHz on the gate, which moves the
        rising edges directly and limits the floor near -129 dBc/Hz.
      - The phase-noise estimate must add the noise at the offset frequency, through the edge
-       slope, to the noise near 40 MHz. The model is not built yet.
+       slope, to the noise near 40 MHz. The bias networks were changed under T3 below, and
+       the model is not built yet.
      - ``phase_noise_floor`` (stretch), listed in signoff/pending
 
 Review of the first cut
