@@ -285,7 +285,7 @@ clock 45 s, ldo_loop about 260 s, ldo_psrr 3 s, ldo_trim 10 s a run, negres unde
 CI wall time
 ------------
 
-``.ci/run`` on a clean clone with an empty HOME, eight cores, took 39 minutes: the spec check
-29 minutes (the dipolar deck at about 15 minutes a corner is the longest single run) and the
-planted regulator fault 10 minutes (ldo_loop at five corners). This is over the 30 minutes
-aimed at and within the 120-minute limit. The verdict was SIGNOFF OPEN.
+``.ci/run`` on a clean clone with an empty HOME and eight cores took 22 min 8 s (1328 s) for
+the final circuit, against 39 minutes for the first cut. The spec check took 15.6 minutes and
+the planted regulator fault 6.5 minutes. The verdict was SIGNOFF OPEN, with
+``ldo_startup_novdd`` at ss_cold and the parts not built yet as the open items.
