@@ -7,8 +7,6 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 from bleu_quartz.edges import EdgeError, conversion_fit, edges_between, rising_edges
 from bleu_quartz.waveform import WaveformError, fit_sine, read_wrdata, window
 
