@@ -1,36 +1,46 @@
 PYTHON ?= python3
 YOSYS ?= yosys
 SIGNOFF ?= signoff
+# The kit's PCells run in the Python that has the klayout module.
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
 
-.PHONY: main test rtl setup signoff crossings limiter_noise clean
+.PHONY: main test rtl layout setup signoff crossings limiter_noise clean
 
 # The whole oscillator at tt: power-up, edges and envelope growth.
-main: setup rtl
+main: setup rtl layout
 	$(SIGNOFF) sim signoff/xo.toml startup --corner tt --out build/signoff/main
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup rtl
+signoff: setup rtl layout
 	$(SIGNOFF) run signoff/xo.toml
 
 # Shortest benches at the crossings of the ranges, outside CI; figures go to doc/records.rst.
-crossings: setup rtl
+crossings: setup rtl layout
 	$(SIGNOFF) sim crossings/crossings.toml negres clock ldo_trim ldo_loop startup -j 4 --out build/crossings
 
 # The limiter's share of L(100 kHz) by tone injection, outside CI; figures go to doc/records.rst.
 # Each corner runs two ngspice jobs of its own, so corners run one at a time.
-limiter_noise: setup rtl
+limiter_noise: setup rtl layout
 	$(SIGNOFF) sim noise/limiter.toml limiter_noise -j 1 --out build/limiter_noise
 
 setup: build/setup.stamp
 
 build/setup.stamp: pyproject.toml
 	mkdir -p build
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest gdstk
 	touch $@
 
 rtl: build/rtl/xo_trim.spice
+
+# The drawn blocks, built from their scripts; no GDS is committed.
+DRAWN = xo_core xo_limiter
+layout: setup $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/kit.py layout/pcells.py
+	$(PYTHON) layout/$*.py $@
 
 # abc can hang on a TMPDIR it cannot use, so yosys gets /tmp.
 build/rtl/xo_trim.spice: rtl/xo_trim.sv rtl/synth.tcl
