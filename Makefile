@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-.PHONY: main test rtl layout setup signoff crossings limiter_noise clean
+.PHONY: main test rtl layout layout_plots setup signoff crossings limiter_noise clean
 
 # The whole oscillator at tt: power-up, edges and envelope growth.
 main: setup rtl layout
@@ -41,6 +41,10 @@ layout: setup $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py layout/kit.py layout/pcells.py
 	$(PYTHON) layout/$*.py $@
+
+# Pictures of the drawn blocks for doc/, committed.
+layout_plots: layout
+	for block in $(DRAWN); do $(PYTHON_EXE) layout/plot.py build/gds/$$block.gds doc/$${block}_layout.png || exit 1; done
 
 # abc can hang on a TMPDIR it cannot use, so yosys gets /tmp.
 build/rtl/xo_trim.spice: rtl/xo_trim.sv rtl/synth.tcl

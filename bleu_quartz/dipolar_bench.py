@@ -113,7 +113,7 @@ def supply(name):
     return value
 
 
-def run(path, frequency, vdd, vddh, out):
+def run(path, frequency, vdd, vddh, out, authority_only=False):
     signals = waveform.read_wrdata(path, COLUMNS)
     if np.any(np.diff(signals[TIME]) <= 0.0):
         raise BenchError(f"{path}: time does not rise strictly")
@@ -130,14 +130,20 @@ def run(path, frequency, vdd, vddh, out):
               f"rd {result.impedance.real:.1f} ohm xd {result.impedance.imag:.1f} ohm "
               f"power {result.power * 1e3:.3f} mW", file=out)
 
-    rows = [(result.im_peak, result.impedance.real, result.impedance.imag) for result in results]
-    equilibrium = dipolar.solve(rows, CRYSTAL.rm, CRYSTAL.lm, CRYSTAL.cm)
-    power = dipolar.interpolate(rows, [result.power for result in results], equilibrium.im_peak)
-    smallest = min(results, key=lambda result: result.im_peak)
     authority = [result for result in results
                  if abs(result.step.level - AUTHORITY_LEVEL) <= LEVEL_TOLERANCE * AUTHORITY_LEVEL]
     if not authority:
         raise BenchError(f"the envelope holds no step at {AUTHORITY_LEVEL * 1e6:.6g} uA")
+    if authority_only:
+        figures = {"rd_1ma_ohm": authority[0].impedance.real, "xd_1ma_ohm": authority[0].impedance.imag}
+        for name, value in figures.items():
+            print(f"{name} = {value:.10g}", file=out)
+        return figures
+
+    rows = [(result.im_peak, result.impedance.real, result.impedance.imag) for result in results]
+    equilibrium = dipolar.solve(rows, CRYSTAL.rm, CRYSTAL.lm, CRYSTAL.cm)
+    power = dipolar.interpolate(rows, [result.power for result in results], equilibrium.im_peak)
+    smallest = min(results, key=lambda result: result.im_peak)
 
     figures = {
         "im_peak_ua": equilibrium.im_peak * 1e6,
@@ -157,6 +163,8 @@ def main(argv=None):
         prog="python3 -m bleu_quartz.dipolar_bench",
         description="Equilibrium of the crystal from the dipolar deck's waveforms in $SIGNOFF_DIR.")
     parser.add_argument("--frequency", type=float, default=40e6, help="probe frequency in Hz")
+    parser.add_argument("--authority-only", action="store_true",
+                        help="print only the impedance at the 1 mA step, for a deck that holds too few steps to solve")
     arguments = parser.parse_args(argv)
 
     try:
@@ -166,7 +174,7 @@ def main(argv=None):
         if not directory:
             raise BenchError("SIGNOFF_DIR is not set")
         run(Path(directory) / DATA_FILE, arguments.frequency,
-            supply("SIGNOFF_VDD"), supply("SIGNOFF_VDDH"), sys.stdout)
+            supply("SIGNOFF_VDD"), supply("SIGNOFF_VDDH"), sys.stdout, arguments.authority_only)
     except (BenchError, DipolarError, WaveformError) as error:
         print(f"dipolar_bench: error: {error}", file=sys.stderr)
         return 1

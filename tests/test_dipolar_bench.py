@@ -231,3 +231,44 @@ def test_missing_supply_fails(run_dir, capsys, monkeypatch):
 def test_missing_run_folder_fails(run_dir, capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR")
     expect_failure(capsys, "SIGNOFF_DIR is not set")
+
+
+def test_authority_only_reads_the_1ma_step_alone(run_dir, capsys):
+    write_data(run_dir / "dipolar.data", levels=(1.0e-3,))
+
+    code, out, err = run_main(capsys, "--authority-only")
+
+    assert code == 0, err
+    assert figures(out) == {"rd_1ma_ohm": pytest.approx(-50.0, rel=1e-3),
+                            "xd_1ma_ohm": pytest.approx(-270.0, rel=1e-3)}
+
+
+def test_authority_only_picks_1ma_among_other_steps(run_dir, capsys):
+    write_data(run_dir / "dipolar.data", levels=(2.0e-3, 1.0e-3, 0.5e-3))
+
+    code, out, err = run_main(capsys, "--authority-only")
+
+    assert code == 0, err
+    assert figures(out)["rd_1ma_ohm"] == pytest.approx(-50.0, rel=1e-3)
+
+
+def test_authority_only_positive_rd_keeps_its_sign(run_dir, capsys):
+    write_data(run_dir / "dipolar.data", levels=(1.0e-3,), circuit=lambda level: complex(3.0, -300.0))
+
+    code, out, err = run_main(capsys, "--authority-only")
+
+    assert code == 0, err
+    assert figures(out)["rd_1ma_ohm"] == pytest.approx(3.0, abs=0.05)
+
+
+def test_authority_only_without_1ma_step_fails(run_dir, capsys):
+    write_data(run_dir / "dipolar.data", levels=(0.5e-3,))
+    expect_failure(capsys, "no step at 1000 uA", "--authority-only")
+
+
+def test_authority_only_garbled_line_fails(run_dir, capsys):
+    path = write_data(run_dir / "dipolar.data", levels=(1.0e-3,))
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    expect_failure(capsys, "dipolar.data", "--authority-only")
