@@ -17,7 +17,7 @@ XMSINK emit gsink vss vss sg13_lv_nmos w=120u l=0.5u ng=12 as=36p ad=36p ps=146u
 * even at ff_hot. A ratio of 8 left gref at 0.16 V there and the sink at 100 uA.
 XRREF vreg gref vss rppd w=1u l=52.7u                                    ; 13.7 kohm, about 60 uA into reference and idle detector
 XMREF gref gref vss vss sg13_lv_nmos w=3.75u l=0.5u as=1.28p ad=1.28p ps=8.18u pd=8.18u   ; one 32nd of the sink
-XCREF gref vss cap_cmim w=81.6u l=81.6u                                   ; 10 pF integrates the detector pulses
+XCREF gref vss cap_cmim w=57.7u l=57.7u m=2                              ; 10 pF integrates the detector pulses, in two units under the MIM area limit
 XRF gref gsink vss rppd w=0.5u l=384u                                    ; 200 kohm with 3 pF, 0.6 us regulator filter
 XCF gsink vss cap_cmim w=44.7u l=44.7u                                   ; 3 pF
 
@@ -29,16 +29,11 @@ XCF gsink vss cap_cmim w=44.7u l=44.7u                                   ; 3 pF
 * The divider holds the detector a fixed fraction of a VBE under its replica. That offset
 * shrinks as VBE falls when hot, which offsets the growth of VT, so the set amplitude
 * stays within about 10 % over temperature.
-XCC xtal gdet cap_cmim w=12.9u l=12.9u                                   ; 0.25 pF couples the base swing
+XCC gdet xtal cap_cmim w=12.9u l=12.9u                                   ; 0.25 pF couples the base swing, top plate on gdet
 XRDET gbias gdet vss rppd w=0.5u l=48.1u                                 ; 25 kohm from the replica
 XRDN gdet vss vss rppd w=0.5u l=1250u                                    ; 650 kohm, holds the detector 3.7 % of a VBE under its replica
 XQDET gref gdet vss vss npn13G2 Nx=2 selft=0                             ; exponential detector, average current grows as I0(A/VT)
 XQBIAS gbias gbias vss vss npn13G2 Nx=1 selft=0                          ; replica sets the idle detector current
 XRBIAS vreg gbias vss rppd w=0.5u l=20.8u                                ; 10.8 kohm, about 40 uA in the replica
 
-* ESTIMATED WIRE LOADS
-XCW1 xtal vss cparasitic c=40f
-XCW2 emit vss cparasitic c=40f
-XCW3 gsink vss cparasitic c=20f
-XCW4 gdet vss cparasitic c=10f
 .ends xo_core
