@@ -66,14 +66,15 @@ def main(path):
         x0 = i * UNIT_PITCH + UNIT
         x1 = (i + 1) * UNIT_PITCH
         block.rect("Metal5", x0, 10, x1, UNIT - 10)
-        block.rect("TopMetal1", x0 - 1, c1_y + 10, x1 + 1, c1_y + UNIT - 10)
+        block.rect("TopMetal1", x0 - 0.5, c1_y + UNIT / 2 - 5, x1 + 0.5, c1_y + UNIT / 2 + 5)
 
     # emitter bus
-    emit_m5 = block.rect("Metal5", -3.0, UNIT + 2.2, array_right + 0.6, c1_y)
-    block.rect("TopMetal1", 0, UNIT - 1.0, array_right, UNIT + 6.4)
+    # The TopMetal1 half is kept low in the gap, 4 um from the C1 top plates, to limit xtal to emit coupling.
+    block.rect("Metal5", -3.0, UNIT + 2.2, array_right + 0.6, c1_y)
+    block.rect("TopMetal1", 0, UNIT - 1.0, array_right, UNIT + 4.1)
     for i in range(4):
         x = i * UNIT_PITCH
-        block.via("Metal5", "TopMetal1", x + 8, UNIT + 3.0, x + UNIT - 8, UNIT + 5.5)
+        block.via("Metal5", "TopMetal1", x + 8, UNIT + 2.3, x + UNIT - 8, UNIT + 3.8)
 
     # CORE TRANSISTOR
     q1 = block.place("q1", -6.0, 75.0, rotation=180)
