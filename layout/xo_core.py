@@ -58,9 +58,13 @@ def main(path):
 
     # C1 AND C2 ARRAY
     # C2 units form the lower row, C1 units the upper row, with the emitter bus in the gap.
+    # C2 has its bottom plate on vss, where the plate's substrate capacitance does nothing.
+    # C1 has its bottom plate on emit, which the sink and the transistor drive at low impedance,
+    # and keeps the smaller top-plate parasitic on the base, the node that pulls the crystal.
     c1_y = UNIT + ROW_GAP
-    c2_units = [block.place("cunit", i * UNIT_PITCH, 0) for i in range(4)]    # top plate emit, bottom plate vss
-    c1_units = [block.place("cunit", i * UNIT_PITCH, c1_y) for i in range(4)]  # top plate xtal, bottom plate emit
+    for i in range(4):
+        block.place("cunit", i * UNIT_PITCH, 0)
+        block.place("cunit", i * UNIT_PITCH, c1_y)
     array_right = 3 * UNIT_PITCH + UNIT
     for i in range(3):
         x0 = i * UNIT_PITCH + UNIT
@@ -97,8 +101,10 @@ def main(path):
     rb_bottom, rb_top = bottom_top(rb)
     block.rect("Metal1", rb_bottom[0], 85.5, rb_bottom[2], rb_bottom[3])
 
-    # coupling capacitor, bottom plate on xtal so that gdet keeps its share of the swing
-    cc = block.place("cc", -23.5, 87.0)
+    # coupling capacitor, top plate on gdet
+    # The bottom plate goes on xtal, which C1 already loads heavily, so that its substrate
+    # capacitance does not divide down the swing that reaches gdet.
+    block.place("cc", -23.5, 87.0)
     block.rect("Metal5", -10.6, 84.0, xtal_stack[0] + 0.2, 87.0)
     gdet_stack = block.via("Metal1", "TopMetal1", -29.0, 93.3, -27.3, 95.0)
     block.rect("TopMetal1", gdet_stack[0], gdet_stack[1], -21.0, gdet_stack[3])
@@ -118,6 +124,7 @@ def main(path):
     block.rect("Metal1", tie_x - 0.5, qbias_collector[1], tie_x + 0.12, qbias_base[3])
 
     # detector network in one bank of columns above the pair
+    # XRDET is folded into two series columns so that both of its ends land next to the pair.
     bank_y = 100.0
     rdn_x = -37.6
     rdn_gdet, rdn_vss = chain(block, "rdn", rdn_x, bank_y, RDN_SEGMENTS, -RES_PITCH, True)
@@ -189,10 +196,10 @@ def main(path):
     gsink_stack = block.via("Metal1", "TopMetal1", -39.0, 67.6, -37.0, 69.6)
     block.rect("TopMetal1", -45.0, 64.0, gsink_stack[2], gsink_stack[3])
 
-    # filter capacitor, bottom plate on vss
+    # filter capacitor, top plate on gsink and bottom plate on vss, where the substrate capacitance only adds to it
     block.place("cf", -85.0, 22.0)
 
-    # reference capacitor, two units, bottom plates on vss
+    # reference capacitor, two units, top plates on gref and bottom plates on vss as for the filter
     # A single 10 pF plate breaks the deck's limit of 5625 um2 per MIM device (MIM.g).
     block.place("cref", -150.0, 0.0)
     block.place("cref", -150.0, 62.0)
