@@ -4,9 +4,9 @@
 * Below its corner the bias resistor puts its whole noise on the gate, and the first pair
 * compresses enough to pass part of it to the edges. Its value is therefore kept low, and the
 * larger coupling capacitor holds its 40 MHz noise at the gate down.
-XCIN in gate1 cap_cmim w=44.7u l=44.7u                      ; 3 pF, about 9 % lost to the pair's gate
+XCIN gate1 in cap_cmim w=44.7u l=44.7u                      ; 3 pF, about 9 % lost to the pair's gate
 XRIN bias1 gate1 vss rppd w=0.5u l=48u                      ; 25 kohm, 20 nV/rtHz, corner near 2 MHz, 33 uS on the base
-XCB1 bias1 vss cap_cmim w=81.6u l=81.6u                     ; 10 pF keeps the reference's noise off the gate at 40 MHz
+XCB1 bias1 vss cap_cmim w=40.8u l=81.6u m=2                ; 10 pF keeps the reference's noise off the gate at 40 MHz, in two units under the kit's 5625 um2 MIM limit
 
 * FIRST PAIR
 XM1P stage1n gate1 tail1 vss sg13_lv_nmos w=80u l=0.5u ng=16 as=16.7p ad=15.2p ps=96.64u pd=86.08u   ; 150 uA at high gm/ID sets the input noise, 40 um2
@@ -27,8 +27,8 @@ XMR1 mirror1 mirror1 vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u p
 * second pair's offset as the main duty error.
 * The second pair slices, so the noise of these resistors at 100 kHz moves every edge. They are
 * kept low and the capacitors large enough to hold the corner well below 40 MHz.
-XC2P stage1p gate2p cap_cmim w=36.5u l=36.5u                ; 2 pF, 10 % lost to the second pair's gate
-XC2N stage1n gate2n cap_cmim w=36.5u l=36.5u                ; matches XC2P
+XC2P gate2p stage1p cap_cmim w=36.5u l=36.5u                ; 2 pF, 10 % lost to the second pair's gate
+XC2N gate2n stage1n cap_cmim w=36.5u l=36.5u                ; matches XC2P
 XR2P bias2 gate2p vss rppd w=0.5u l=19.2u                   ; 10 kohm, 13 nV/rtHz, corner near 8 MHz
 XR2N bias2 gate2n vss rppd w=0.5u l=19.2u                   ; matches XR2P
 
@@ -44,15 +44,4 @@ XRA2 vreg bias2 vss rppd w=0.5u l=77u                       ; 40 kohm, 12.5 uA r
 XRB2 bias2 mirror2 vss rppd w=0.5u l=38.5u                  ; 20 kohm, same level as the first pair
 XMR2 mirror2 mirror2 vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; one finger of the tail
 XCB2 bias2 vss cap_cmim w=18.3u l=18.3u                     ; 0.5 pF against common-mode kick
-
-* ESTIMATED WIRE LOADS
-XCW1 gate1 vss cparasitic c=10f
-XCW2 stage1p vss cparasitic c=15f
-XCW3 stage1n vss cparasitic c=15f
-XCW4 gate2p vss cparasitic c=10f
-XCW5 gate2n vss cparasitic c=10f
-XCW6 outp vss cparasitic c=20f
-XCW7 outn vss cparasitic c=20f
-XCW8 tail1 vss cparasitic c=10f
-XCW9 tail2 vss cparasitic c=10f
 .ends xo_limiter
