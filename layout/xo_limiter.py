@@ -1,8 +1,6 @@
 import os
-import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import kit  # noqa: E402
+import kit
 
 out = kit.main_args()
 block = kit.Block("xo_limiter", os.path.join(os.path.dirname(out) or ".", "xo_limiter_devices"))
@@ -71,12 +69,13 @@ def gate_strap(device, side):
     return block.via("GatPoly", "Metal1", x0, edge + 0.2, x1, edge + 0.5)
 
 
-def track(devices, picks, y0, y1):
+def track(devices, picks, y0, y1, span=None):
     """Metal2 track over a row, with Via1 on the chosen stripes of each device."""
     for device in devices:
         for stripe in picks(stripes(device)):
             block.via("Metal1", "Metal2", stripe[0], y0, stripe[2], y1)
-    block.rect("Metal2", devices[0].bbox()[0], y0, devices[-1].bbox()[2], y1)
+    first, last = span or (devices[0], devices[-1])
+    block.rect("Metal2", first.bbox()[0], y0, last.bbox()[2], y1)
 
 
 def sources(found):
@@ -89,9 +88,8 @@ def drains(found):
 
 def dummy(device, rail_top):
     box = activ(device)
-    strip = gate_strap(device, "bottom")
+    gate_strap(device, "bottom")
     block.rect("Metal1", box[0], rail_top - 0.1, box[2], box[1] + 0.1)
-    return strip
 
 
 def island(x, y, down_to):
@@ -109,20 +107,18 @@ TAIL_Y = 2.4
 MIRROR_Y = TAIL_Y + 2.0 + 0.53   # centre of the mirror gate strips
 PAIR_Y = 7.8
 RES_Y = 24.43            # lower resistor heads at y 24.0 to 24.3
-HEAD = RES_Y - 0.28
 CHANNEL = [19.4, 20.6, 21.8, 23.0]
 
 # CAPACITORS
-# Bottom plates (Metal5) of XCB1 and XCB2 face vss, where their larger substrate capacitance does no harm.
+# The bottom plate (Metal5) has the larger capacitance to the substrate. XCB1 and XCB2 have it on vss, where it
+# does no harm. XCIN, XC2P and XC2N have it on the driven side, so that the gates keep their share of the swing.
 # The kit allows at most 5625 um2 of MIM in one device, so XCB1 is two units side by side.
-cb1 = [block.place("cb1", x, 0.6) for x in (-0.6, 41.4)]
-cb2 = block.place("cb2", 84.4, 63.9)
+cb1 = [block.place("cb1", x, 0.6) for x in (-0.6, 41.4)]   # bottom vss, top bias1
+cb2 = block.place("cb2", 84.4, 63.9)                        # bottom vss, top bias2
 block.rect("Metal5", 82.6, 63.3, 84.0, 82.8)
-# XCIN has its bottom plate on the driven input, so that its substrate capacitance does not divide the swing at gate1.
-cin = block.place("cin", 85.6, 2.6)
-# XC2P and XC2N have their bottom plates on stage1p and stage1n, driven by the loads, and their top plates on the second gates.
-c2n = block.place("c2", X_RIGHT + 0.6, 0.6)
-c2p = block.place("c2", X_RIGHT + 0.6, 45.2)
+cin = block.place("cin", 85.6, 2.6)                         # bottom in, top gate1
+c2n = block.place("c2", X_RIGHT + 0.6, 0.6)                 # bottom stage1n, top gate2n
+c2p = block.place("c2", X_RIGHT + 0.6, 45.2)                # bottom stage1p, top gate2p
 
 # SUBSTRATE RAILS AND TAPS
 for rail in (RAIL0, RAIL1):
@@ -145,14 +141,14 @@ for group in ([ref1, mt1], [mt2, ref2]):
             block.rect("Metal1", stripe[0], RAIL0[1] - 0.1, stripe[2], stripe[1] + 0.1)
 for reference in (ref1, ref2):
     drain = drains(stripes(reference))[0]
-    strip = reference.boxes("GatPoly")[0]
+    finger = reference.boxes("GatPoly")[0]
     block.rect("Metal1", drain[0], drain[3] - 0.1, drain[2], MIRROR_Y + 0.15)
-    block.rect("Metal1", strip[0], MIRROR_Y - 0.15, drain[2], MIRROR_Y + 0.15)
+    block.rect("Metal1", finger[0], MIRROR_Y - 0.15, drain[2], MIRROR_Y + 0.15)
 track([mt1], drains, 3.0, 3.8)
 track([mt2], drains, 3.0, 3.8)
 
 # FIRST PAIR
-# A B B A with A = XM1P (gate1, stage1n) and B = XM1N (bias1, stage1p); A gates strapped below, B gates above.
+# A B B A with A = XM1P (gate1, stage1n) and B = XM1N (bias1, stage1p). A gates are strapped below, B gates above.
 d1a, a1, b1, b2, a2, d1b = row(["dummy1", "pair1", "pair1", "pair1", "pair1", "dummy1"], 137.5, PAIR_Y)
 for device in (d1a, d1b):
     dummy(device, RAIL1[1])
@@ -162,13 +158,12 @@ bias1 = [gate_strap(device, "top") for device in (b1, b2)]
 block.rect("Metal1", gate1[0][0], bias1[0][1], gate1[1][2], bias1[0][3])
 track([a1, a2], drains, 8.2, 9.2)                      # stage1n
 track([a1, b1, b2, a2], sources, 9.8, 10.8)            # tail1
-track([b1, b2], drains, 11.4, 12.4)                    # stage1p
-block.rect("Metal2", a1.bbox()[0], 11.4, a2.bbox()[2], 12.4)
+track([b1, b2], drains, 11.4, 12.4, span=(a1, a2))     # stage1p
 GATE_Y = (gate1[0][1] + gate1[0][3]) / 2
 BIAS1_Y = (bias1[0][1] + bias1[0][3]) / 2
 
 # SECOND PAIR
-# A = XM2P (gate2p, outn) below, B = XM2N (gate2n, outp) above; the two output tracks sit side by side in the middle.
+# A = XM2P (gate2p, outn) and B = XM2N (gate2n, outp). The output tracks sit side by side between the tail tracks.
 d2a, a3, b3, b4, a4, d2b = row(["dummy2", "pair2", "pair2", "pair2", "pair2", "dummy2"], 175.22, PAIR_Y)
 for device in (d2a, d2b):
     dummy(device, RAIL1[1])
@@ -179,12 +174,11 @@ block.rect("Metal1", 170.9, gate2n[0][1], gate2n[1][2], gate2n[0][3])
 GATE2N_Y = (gate2n[0][1] + gate2n[0][3]) / 2
 track([a3, b3, b4, a4], sources, 8.2, 9.4)             # tail2
 track([a3, a4], drains, 11.1, 12.1)                    # outn
-track([b3, b4], drains, 13.5, 14.5)                    # outp
-block.rect("Metal2", a3.bbox()[0], 13.5, a4.bbox()[2], 14.5)
+track([b3, b4], drains, 13.5, 14.5, span=(a3, a4))     # outp
 track([a3, b3, b4, a4], sources, 16.2, 17.4)           # tail2
 
 # RESISTORS
-# Lower heads in one line above the pairs; the loads of both stages are nested around one centre.
+# Lower heads in one line above the pairs. The loads of both stages are nested around one centre.
 resistors = {}
 for name, key, x in [("XRA1b", "r38", 140.0), ("XRA1a", "r38", 143.0), ("XRB1", "r38", 146.0),
                      ("XRIN", "rin", 149.0), ("XRL1N", "load1", 152.0), ("XRL2P", "load2", 156.0),
@@ -243,8 +237,8 @@ block.rect("Metal5", X_RIGHT + 2.7, 37.5, X_RIGHT + 3.3, 39.25)
 block.rect("Metal5", X_RIGHT + 2.7, 43.0, X_RIGHT + 3.3, 45.2)
 
 # OUTPUTS
-# outp and outn have the same length on the same layers: the output tracks differ by 2.4 um in height,
-# so the outp jog is 2.4 um longer.
+# outp and outn have the same length on the same layers. Their tracks differ by 2.4 um in height, so the outp
+# jog is 2.4 um longer.
 for name, channel, target, track_y in (("XRL2P", CHANNEL[3], 180.4, 14.0), ("XRL2N", CHANNEL[2], 182.0, 11.6)):
     x, y = head(name, "lower")
     stack("Metal1", "Metal3", x, y)
