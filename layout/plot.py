@@ -19,7 +19,6 @@ def main(gds, png):
     view.load_layout(gds, True)
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech",
                                        "sg13g2.lyp"))
-    view.max_hier()
     layout = view.cellview(0).layout()
     for layer in view.each_layer():
         info = layout.get_info(layer.layer_index()) if layer.layer_index() >= 0 else None
@@ -28,10 +27,10 @@ def main(gds, png):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.zoom_fit()
-    box = view.box()
+    view.max_hier()
+    box = view.active_cellview().cell.dbbox()
     height = max(200, int(WIDTH * box.height() / box.width()))
-    view.save_image(png, WIDTH, height)
+    view.save_image_with_options(png, WIDTH, height, 0, 0, 0, box.enlarged(box.width() * 0.01), False)
     print(f"{png}: {WIDTH} x {height} px from {gds}")
 
 

@@ -10,6 +10,9 @@ ROW_GAP = 8.0         # MIM to MIM between the C2 and C1 rows
 RES_PITCH = 1.5
 RDN_SEGMENTS = 25     # 25 x 50 um
 RF_SEGMENTS = 8       # 8 x 48 um
+SHIELD_WIDTH = 9.0
+SHIELD_PITCH = 10.0
+SHIELD_STRIPS = 29    # 289 um, under the whole C1 row
 
 
 def chain(block, key, x0, y0, count, step, first_join_top):
@@ -79,6 +82,16 @@ def main(path):
     for i in range(4):
         x = i * UNIT_PITCH
         block.via("Metal5", "TopMetal1", x + 8, UNIT + 2.3, x + UNIT - 8, UNIT + 3.8)
+
+    # SHIELD UNDER C1
+    # The C1 bottom plates carry the emitter. Metal1 strips on vss under them hold the plates'
+    # stray capacitance to vss rather than to the resistive substrate, which would add loss and
+    # substrate noise at the emitter. The strips stay under 10 um wide, clear of the wide-metal rule.
+    shield_top = c1_y + UNIT + 0.2
+    for i in range(SHIELD_STRIPS):
+        x = i * SHIELD_PITCH
+        block.rect("Metal1", x, c1_y - 0.2, x + SHIELD_WIDTH, shield_top)
+    block.rect("Metal1", 0, c1_y - 0.2, (SHIELD_STRIPS - 1) * SHIELD_PITCH + SHIELD_WIDTH, c1_y + 1.3)
 
     # CORE TRANSISTOR
     q1 = block.place("q1", -6.0, 75.0, rotation=180)
@@ -239,6 +252,10 @@ def main(path):
     # taps at the core transistor
     taps(block, -14.5, 78.9, 5)
     block.via("Metal1", "Metal4", -14.36, 78.99, -7.86, 80.8)
+
+    # shield tie at the left end of the C1 row
+    block.rect("Metal4", -10.0, 79.3, 2.0, 80.7)
+    block.via("Metal1", "Metal4", 0.0, 79.3, 2.0, 80.7)
 
     # taps at the sink, down to the C2 bottom plates
     block.via("Metal1", "Metal4", -12.0, 55.0, -10.5, 56.2)
