@@ -1,8 +1,9 @@
 .subckt xo_core xtal vreg vss
 
 * OSCILLATOR
-* Self-heating is off in every npn13G2 here. It heats the core transistor by well under
-* 1 K, and its thermal node stalls ngspice at low current and in the cold.
+* Self-heating is off in every npn13G2 of the schematic, because its thermal node stalls
+* ngspice at low current and in the cold. It heats the core transistor by about 3 K at the
+* 1 mA start and 1 K once settled. The extracted netlist carries no selft and runs with it on.
 XQ1 vreg xtal emit vss npn13G2 Nx=4 selft=0                              ; Nx=4 keeps the 1 mA start well below the 9 mA knee and cuts RE to 7 ohm
 XC1 xtal emit cap_cmim w=70.71u l=70.71u m=4                             ; 30 pF base to emitter
 XC2 emit vss cap_cmim w=70.71u l=70.71u m=4                              ; 30 pF emitter to ground

@@ -2,7 +2,7 @@ Design notes
 ============
 
 Each entry is a design failure met on the way, its cause and its fix. Figures name the run
-that made them. All come from schematic simulation (no layout is extracted yet).
+that made them and say whether they come from the schematic or the extracted layout.
 
 Core and amplitude regulator
 ----------------------------
@@ -134,6 +134,35 @@ Clock path
   with 'timestep too small' at 7 us, and the rail error before VDD was 3.32 % at ss_cold. At
   300 uA the run completes at every corner, for 0.9 dB more limiter noise at tt.
 
+Layout
+------
+
+- **One MIM plate may not exceed 5625 um2.** The 10 pF reference capacitor of the core (XCREF)
+  and the limiter's reference capacitor (XCB1) were single 81.6 um plates. The kit's PCell drew
+  them without complaint, but the DRC deck refused them under MIM.g. Each is now two units of
+  the same total (57.7 um squares in the core, 40.8 by 81.6 um in the limiter), written with
+  m=2 in the schematic.
+- **Base-to-emitter coupling in the first core cut.** The emitter's TopMetal1 bus ran close to
+  the C1 top plates, and extraction put 60 fF between xtal and emit. The bus now sits 4 um below
+  the C1 row and the bridges between C1 top plates are short, which gives 46 fF (0.15 % of C1).
+- **Self-heating returns in the extracted core.** The schematic turns self-heating off in every
+  npn13G2 (``selft=0``), but Magic's netlist carries geometry only, so the drawn core runs with
+  the kit's default, self-heating on. At tt the core_negres bench gave -260.1 ohm on the
+  schematic, -259.0 ohm on the extracted devices with ``selft=0`` added and every wiring
+  capacitor removed, and -247.2 ohm on the schematic with ``selft=1`` (scratch configurations,
+  ``signoff sim ... core_negres --corner tt --schematic``). The 5 % loss is the thermal
+  feedback of the kit's model, not wiring. The core transistor dissipates about 0.9 mW at the
+  1 mA start current, which heats it by about 3 K. Every row is met with it, so we sign off on
+  the extracted netlist as it is and keep ``selft=0`` in the schematic, where the thermal node
+  stalls ngspice at low current and in the cold.
+- **A wiring slip on the detector's input is too small to be seen.** Design review U4 expected
+  about 0.3 pF of wiring on gdet to raise the set amplitude far enough to fail the 1 mA row. With
+  0.29 pF added to the schematic's gdet, core_step still printed +0.79 ohm at ff_hot (+2.38 ohm
+  without it), and it needed 0.6 pF to reach -11.0 ohm. A wire of that capacitance would be
+  millimetres long. The planted layout fault is therefore a plate: the Metal1 shield under the
+  C1 row, strapped to gdet instead of vss, which puts 0.75 pF to vss and 0.19 pF to emit on
+  gdet in the extraction and drives Rd at 1 mA to -10.1 ohm at ff_hot and -18.2 ohm at tt.
+
 Simulation
 ----------
 
@@ -141,8 +170,10 @@ Simulation
   failed with 'timestep too small' once the real limiter loaded the rail, and at ff_cold the
   dipolar run stopped in the core npn13G2. The thermal node of the kit's npn13G2 stalls ngspice
   at low current and in the cold. Every npn13G2 of the core now has ``selft=0``. The core
-  transistor dissipates under 1 mW, which heats it by well under 1 K, and the detector and its
-  replica carry microamperes. The trim search then converged at ss_hot (0.91 % after trim).
+  transistor dissipates under 1 mW, which heats it by about 3 K at the start (3.26 K/mW for
+  Nx = 4 in the kit's model), and the detector and its replica carry microamperes. The trim
+  search then converged at ss_hot (0.91 % after trim). The extracted core runs with
+  self-heating on again (see Layout).
 - **Dipolar run stopped at ff_cold.** With self-heating off the dipolar run still stopped at
   ff_cold with 'timestep too small' in the core npn13G2, somewhere between 0.6 and 13 us,
   whichever of these we tried: trapezoidal at reltol 1e-3 or 1e-4, gmin 1e-10, looser abstol and

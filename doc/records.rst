@@ -2,7 +2,8 @@ Recorded runs
 =============
 
 These runs back the benches' settings. They are not part of CI. Each names the deck, the
-corner and what it printed, and all are schematic simulations.
+corner and what it printed, and whether it ran on the schematic or with the drawn core and
+limiter extracted. Every section before "Drawn core and limiter" ran on the schematic.
 
 Free-ringing crystal
 --------------------
@@ -146,7 +147,14 @@ A constant-gm bias of the OTA tail was also proposed. The review emulated it in 
 and rejected it (doc/design_review.rst, L1 to L3): with 1.5 times the tail the error at ss_hot
 rose to 4.17 %, and even an ideal constant-gm bias left 2.54 %. References fed from a
 rail-independent ramp in a scratch emulation gave 2.05 % at ss_hot but 47 degrees of margin at
-ff_cold. The row stays open at ss_cold.
+ff_cold. The row stayed open at ss_cold on the schematic.
+
+With the core and the limiter extracted, ``signoff run signoff/xo.toml`` gave 2.72 % at
+ss_cold and 2.58 % at ss_hot (0.14 to 1.49 % at the other corners), so the row is met. Most
+of the change is the core's self-heating, which the schematic turns off and the extracted
+netlist keeps (doc/design_notes.rst, Layout): the schematic with ``selft=1`` in the core gave
+2.96 % at ss_cold (``signoff sim`` with a scratch configuration, startup, ss_cold). The margin
+is small, and feeding the references from VDDH (L7) is still the fix that would widen it.
 
 Limiter noise
 -------------
@@ -281,6 +289,131 @@ margin, as ff_cold does among the sign-off corners.
 
 CPU time of the other benches at tt, whole circuit, measured on the first cut: startup 140 s,
 clock 45 s, ldo_loop about 260 s, ldo_psrr 3 s, ldo_trim 10 s a run, negres under 2 s.
+
+Drawn core and limiter
+----------------------
+
+``layout/xo_core.py`` and ``layout/xo_limiter.py`` draw the blocks on the kit's PCells
+(``make layout``). Both pass the kit's DRC deck and signoff's LVS, and signoff extracts their
+capacitance with Magic. The core is 442 by 154 um (67,954 um2), with C1 and C2 as two rows of
+four 70.71 um cap_cmim units and the emitter bus between them, and a Metal1 shield on vss
+under the C1 row. The limiter is 231 by 83 um (19,119 um2), with each pair in a dummy, A, B, B,
+A, dummy row and the loads nested around one centre.
+
+The wiring capacitance that extraction added, summed over each node's entries in the
+extracted netlists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - extracted
+     - estimate it replaced
+     - main parts
+   * - base (xtal), in the core
+     - 74.3 fF
+     - 40 fF
+     - 46.0 fF to emit, 25.4 fF to vss
+   * - base (in), at the limiter's input
+     - 26.5 fF
+     - none
+     - the bottom plate of XCIN
+   * - emitter (emit)
+     - 365.8 fF
+     - 40 fF
+     - 314 fF to vss, of which about 60 fF is the shield, and 46.0 fF to xtal
+   * - detector input (gdet)
+     - 6.7 fF
+     - 10 fF
+     - 5.3 fF to vss
+   * - outp, outn
+     - 9.3 fF, 9.6 fF
+     - 20 fF each
+     - 33.8 um each on Metal3, Metal2 and Metal3
+
+The xtal to emit coupling is 0.15 % of C1 and the emitter's extra capacitance 1.2 % of C2.
+
+Each row at its worst corner, on the schematic and with the drawn blocks extracted. The
+schematic figures of the whole circuit are those of the corners' sign-off run (schematic
+with estimated wire loads). The block configurations were run on the schematic with
+``signoff sim ... --schematic`` at commit 527ffe6, with the estimated wire loads, and on the
+extraction by ``signoff run signoff/xo_core.toml`` and ``signoff/xo_limiter.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row (bench)
+     - limit
+     - schematic
+     - extracted
+   * - core_rd_small_signal (core_negres)
+     - at most -125 ohm
+     - -157.5 ohm (ss_hot)
+     - -152.2 ohm (ss_hot)
+   * - core_regulator_authority (core_step)
+     - at least 0 ohm
+     - +2.38 ohm (ff_hot)
+     - +2.70 ohm (ff_hot)
+   * - limiter_duty_cycle (limiter_duty)
+     - 45 to 55 %
+     - 48.86 % (ss_cold)
+     - 48.76 % (ff_cold)
+   * - limiter_duty_mismatch (limiter_duty, 30 samples at tt)
+     - 45 to 55 %
+     - not run
+     - 48.72 to 49.28 %
+   * - rd_small_signal (negres)
+     - at most -125 ohm
+     - -158 ohm (ss_hot)
+     - -151.0 ohm (ss_hot)
+   * - motional_current (dipolar)
+     - 200 to 1000 uA
+     - 410 uA (ff_hot) to 445 uA (ss_cold)
+     - 385 uA (ff_hot) to 410 uA (ss_cold)
+   * - regulator_authority (dipolar)
+     - at least 0 ohm
+     - +2.4 ohm (ff_hot)
+     - +2.66 ohm (ff_hot)
+   * - frequency goals (dipolar)
+     - within 25 ppm of tt
+     - +11.9 ppm (ff_cold), -10.0 ppm (ss_hot)
+     - +11.4 ppm (ff_cold), -9.7 ppm (ss_hot)
+   * - duty_cycle_mismatch (clock, 30 samples at tt)
+     - 45 to 55 %
+     - 49.3 to 49.8 %
+     - 49.3 to 49.9 %
+   * - ldo_phase_margin (ldo_loop)
+     - at least 50 deg
+     - 54.3 deg (ff_cold)
+     - 53.7 deg (ff_cold)
+   * - ldo_startup_novdd (startup)
+     - at most 3 %
+     - 3.30 % (ss_cold)
+     - 2.72 % (ss_cold)
+
+No row moved by more than its margin allows. The largest move is Rd at small signal, 6 to
+7 ohm at ss_hot of the 33 ohm margin. It is not wiring: the extracted devices alone, with
+every wiring capacitor removed and ``selft=0`` added back, gave -259.0 ohm at tt against
+-260.1 ohm on the schematic, while the schematic with self-heating on gave -247.2 ohm
+(doc/design_notes.rst, Layout). The motional current fell by about 6 %, and the regulator's
+authority at 1 mA grew slightly.
+
+The planted layout fault (``tests/faults/core_shield_on_gdet.patch``) straps the C1 shield to
+gdet. LVS still matches, the extraction then puts 0.75 pF to vss and 0.19 pF to emit on gdet,
+and core_step printed -10.1 ohm at ff_hot and -18.2 ohm at tt against +2.7 and +4.4 ohm without
+it (``signoff sim signoff/xo_core.toml core_step`` in a patched copy), so
+``core_regulator_authority`` fails.
+
+CPU time grows with the extraction, because Magic reports every finger as its own transistor
+(78 in the limiter against 8 lines in the schematic, 12 for the core's sink). The clock bench
+at tt took 51 s a run on the schematic, 78 s with the limiter extracted and 103 s with both
+blocks extracted (31 runs each, ``/usr/bin/time signoff sim signoff/xo.toml clock --corner
+tt``, three such commands side by side). core_step took 49 s on the schematic and 65 s
+extracted. The spec check of ``signoff run signoff/xo.toml`` took 2234 s against 15.6 minutes
+on the schematic, with dipolar at 13 to 20 minutes a corner and ldo_loop at 12 to 19 minutes.
+``make limiter_noise`` (noise/limiter.toml) still simulates the schematic blocks and was not
+run again. ``make crossings`` now simulates the extracted blocks, but its figures above come
+from the schematic.
 
 CI wall time
 ------------

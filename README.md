@@ -26,41 +26,58 @@ Rm = -Rd and Lm w - 1/(Cm w) = -Xd by `bleu_quartz/dipolar.py`.
 
 ## Results
 
-All figures come from schematic simulation (no layout is extracted yet), run by
-`signoff run signoff/xo.toml` at the five corners of the specification. The corners are tt
-(27 C, VDD 1.2 V, VDDH 3.3 V), ss_cold and ss_hot (ss, wcs passives and HBT, 1.08 and
-2.97 V, -40 and 85 C), and ff_cold and ff_hot (ff, bcs, 1.32 and 3.63 V, -40 and 85 C).
+The core (xo_core) and the limiter (xo_limiter) are drawn and extracted. Every whole-circuit
+figure below comes from `signoff run signoff/xo.toml` with those two blocks simulated from
+their extracted netlists (capacitance only), and the regulator, the buffer and the decoder
+from their schematics. The corners are tt (27 C, VDD 1.2 V, VDDH 3.3 V), ss_cold and ss_hot
+(ss, wcs passives and HBT, 1.08 and 2.97 V, -40 and 85 C), and ff_cold and ff_hot (ff, bcs,
+1.32 and 3.63 V, -40 and 85 C).
 
 | row | bench | limit | tt | worst corner |
 |---|---|---|---|---|
 | full-swing rising edges in the last 1 us | startup | 39 to 41 | 40 | 40 at every corner |
-| envelope growth over the last 4 us | startup | at least 0 % | +8.7 % | +5.7 % (ss_hot) |
-| small-signal Rd at 40 MHz, with C0 | negres | at most -125 ohm | -258 ohm | -158 ohm (ss_hot) |
-| equilibrium motional current | dipolar | 200 to 1000 uA | 428 uA | 410 uA (ff_hot) to 445 uA (ss_cold) |
-| Rd at 1 mA of motional current (project row) | dipolar | at least 0 ohm | +4.1 ohm | +2.4 ohm (ff_hot) |
-| frequency above fs | dipolar | within 25 ppm of tt | 133.9 ppm | +11.9 ppm (ff_cold), -10.0 ppm (ss_hot) |
-| power at the equilibrium amplitude | dipolar | at most 5.5 mW | 3.80 mW | tt only |
-| rise time, 10 to 90 % into 0.5 pF | clock | at most 200 ps | 103 ps | 157 ps (ss_hot) |
+| envelope growth over the last 4 us | startup | at least 0 % | +8.1 % | +5.2 % (ss_hot) |
+| small-signal Rd at 40 MHz, with C0 | negres | at most -125 ohm | -241 ohm | -151 ohm (ss_hot) |
+| equilibrium motional current | dipolar | 200 to 1000 uA | 397 uA | 385 uA (ff_hot) to 410 uA (ss_cold) |
+| Rd at 1 mA of motional current (project row) | dipolar | at least 0 ohm | +4.2 ohm | +2.7 ohm (ff_hot) |
+| frequency above fs | dipolar | within 25 ppm of tt | 132.8 ppm | +11.4 ppm (ff_cold), -9.7 ppm (ss_hot) |
+| power at the equilibrium amplitude | dipolar | at most 5.5 mW | 3.79 mW | tt only |
+| rise time, 10 to 90 % into 0.5 pF | clock | at most 200 ps | 103 ps | 158 ps (ss_hot) |
 | fall time, 90 to 10 % into 0.5 pF | clock | at most 200 ps | 103 ps | 160 ps (ss_hot) |
-| duty cycle | clock | 45 to 55 % | 49.6 % | 49.5 % (ss_hot), 49.3 to 49.8 % over 30 mismatch samples |
-| LDO phase margin, worse of start and settled load | ldo_loop | at least 50 deg | 67.5 deg | 54.3 deg (ff_cold) |
-| LDO start-load crossover (printed, no row) | ldo_loop | | 1.69 MHz | 0.92 (ss_hot) to 2.99 MHz (ff_cold) |
-| LDO settled-load crossover (printed, no row) | ldo_loop | | 0.96 MHz | 0.62 (ss_hot) to 2.22 MHz (ff_cold) |
+| duty cycle | clock | 45 to 55 % | 49.5 % | 49.4 % (ff_cold), 49.3 to 49.9 % over 30 mismatch samples |
+| LDO phase margin, worse of start and settled load | ldo_loop | at least 50 deg | 66.6 deg | 53.7 deg (ff_cold) |
+| LDO start-load crossover (printed, no row) | ldo_loop | | 1.70 MHz | 0.92 (ss_hot) to 3.03 MHz (ff_cold) |
+| LDO settled-load crossover (printed, no row) | ldo_loop | | 1.31 MHz | 0.68 (ss_hot) to 2.12 MHz (ff_cold) |
 | rail error after trim | ldo_trim | at most 3 % | 0.62 % | 0.85 % (ss_hot), 1.03 % (worst of 30 mismatch samples) |
-| rail error at the end of power-up | startup | at most 3 % | 0.63 % | 0.68 % (ss_cold) |
+| rail error at the end of power-up | startup | at most 3 % | 0.62 % | 0.67 % (ss_cold) |
 | rail peak during power-up | startup | at most 1.5 V | 1.22 V | 1.32 V (ss_cold) |
-| rail error before VDD arrives (project row) | startup | at most 3 % | 0.04 % | 3.30 % (ss_cold), open |
+| rail error before VDD arrives (project row) | startup | at most 3 % | 0.14 % | 2.72 % (ss_cold) |
 | rail peak, VDD first (project row) | power_order | at most 1.5 V | 1.27 V | 1.40 V (ss_cold) |
-| rail error at the end, VDD first (project row) | power_order | at most 3 % | 0.64 % | 0.69 % (ss_cold) |
-| envelope growth, VDD first (project row) | power_order | at least 0 % | +9.3 % | +5.7 % (ss_hot) |
+| rail error at the end, VDD first (project row) | power_order | at most 3 % | 0.63 % | 0.68 % (ss_cold) |
+| envelope growth, VDD first (project row) | power_order | at least 0 % | +8.6 % | +5.4 % (ss_hot) |
 | rejection of VDDH at 1 MHz (stretch) | ldo_psrr | at least 30 dB | 32.4 dB | 27.8 dB (ss_hot), open |
 
-The limiter's share of the phase noise at 100 kHz, from `make limiter_noise` (schematic),
-is -145.5 dBc/Hz at tt and -143.7 dBc/Hz at ss_hot, against the -150 dBc/Hz aimed at. The
-crossings of the ranges (`make crossings`) meet every row of their benches.
+The drawn blocks are also judged alone, each on its extracted netlist with the rest of the
+oscillator as schematic around it (`signoff run signoff/xo_core.toml` and
+`signoff/xo_limiter.toml`). Both pass DRC in the kit's deck and LVS.
 
-The Python model, the phase-noise estimate, the decoder's own bench and flow, and the drawn
-core are not built yet. Every open row and part stands in `signoff/pending` with its reason.
+| block | area | row | bench | limit | tt | worst corner |
+|---|---|---|---|---|---|---|
+| xo_core | 67,954 um2 | small-signal Rd at 40 MHz | core_negres | at most -125 ohm | -243 ohm | -152 ohm (ss_hot) |
+| xo_core | | Rd at 1 mA (project row) | core_step | at least 0 ohm | +4.4 ohm | +2.7 ohm (ff_hot) |
+| xo_limiter | 19,119 um2 | duty cycle of outp - outn | limiter_duty | 45 to 55 % | 48.9 % | 48.8 % (ff_cold), 48.7 to 49.3 % over 30 mismatch samples |
+
+The layouts are in doc/xo_core_layout.png and doc/xo_limiter_layout.png, drawn by
+`layout/plot.py` from the built GDS (`make layout_plots`). doc/records.rst sets each row's
+schematic and extracted figures side by side.
+
+The limiter's share of the phase noise at 100 kHz, from `make limiter_noise` on the
+schematic, is -145.5 dBc/Hz at tt and -143.7 dBc/Hz at ss_hot, against the -150 dBc/Hz aimed
+at. The crossings of the ranges (`make crossings`, run on the schematic before the layout)
+meet every row of their benches.
+
+The Python model, the phase-noise estimate and the decoder's own bench and flow are not built
+yet. Every open row and part stands in `signoff/pending` with its reason.
 
 ## Pins
 
@@ -77,11 +94,12 @@ core are not built yet. Every open row and part stands in `signoff/pending` with
 ## Getting started
 
 The project needs the tools of this machine kind on PATH: ngspice 45, Yosys with
-`read_slang`, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11, and `signoff`, the
-project's sign-off command. `signoff` judges every figure against the specification. Its last
-line is the verdict, and only SIGNOFF PASS is signed off.
+`read_slang`, Magic, Netgen and KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11,
+a Python with the klayout module in `$PYTHON_EXE` for the kit's PCells, and `signoff`, the
+project's sign-off command. `signoff` judges every figure against the specification. Its
+last line is the verdict, and only SIGNOFF PASS is signed off.
 
-Two commands do all the set-up (Python packages, the decoder netlist) and the work:
+Two commands do all the set-up (Python packages, the decoder netlist, the layouts) and the work:
 
 ```
 make main    # the whole oscillator at tt: power-up, clock edges and envelope growth
@@ -89,8 +107,9 @@ make test    # the unit tests of the dipolar solver, the waveform fits and the e
 ```
 
 `make main` exits non-zero when a row that the startup bench prints is missed at tt.
-`make signoff` runs `signoff run signoff/xo.toml` over every corner and mismatch sample, as
-CI does (`.ci/run`). Open items stand in `signoff/pending`, each with its reason. Two longer
+`make layout` builds the GDS of the drawn blocks into build/gds (no GDS is committed).
+`make signoff` runs `signoff run signoff/xo.toml` over every corner and mismatch sample, and
+CI (`.ci/run`) runs it on every configuration in signoff/. Open items stand in `signoff/pending`, each with its reason. Two longer
 runs stay outside CI, and their figures are in doc/records.rst: `make crossings` runs the
 shortest benches at the crossings of the specification's ranges, and `make limiter_noise`
 measures the limiter's share of the phase noise at 100 kHz by tone injection.
@@ -101,6 +120,7 @@ measures the limiter's share of the phase noise at 100 kHz by tone injection.
 |---|---|
 | circuits/ | one SPICE subcircuit per block, and xo_top |
 | rtl/ | the trim decoder and its Yosys script |
+| layout/ | the gdstk scripts of the drawn core and limiter, on the kit's PCells, and the picture script |
 | benches/ | the ngspice testbenches that signoff runs |
 | bleu_quartz/ | the dipolar solver, the waveform fits, edge timing and the limiter's noise injection |
 | crossings/, noise/ | configurations of the runs outside CI |
