@@ -92,6 +92,17 @@ def dummy(device, rail_top):
     block.rect("Metal1", box[0], rail_top - 0.1, box[2], box[1] + 0.1)
 
 
+def common_centroid(half, dummy_key, x):
+    """Dummy, A, B, B, A, dummy in one row; the A gates are strapped below and joined, the B gates strapped above."""
+    dummy_a, a1, b1, b2, a2, dummy_b = row([dummy_key, half, half, half, half, dummy_key], x, PAIR_Y)
+    for device in (dummy_a, dummy_b):
+        dummy(device, RAIL1[1])
+    a_gates = [gate_strap(device, "bottom") for device in (a1, a2)]
+    block.rect("Metal1", a_gates[0][0], a_gates[0][1], a_gates[1][2], a_gates[0][3])
+    b_gates = [gate_strap(device, "top") for device in (b1, b2)]
+    return (a1, b1, b2, a2), a_gates, b_gates
+
+
 def island(x, y, down_to):
     """TopMetal1 down to a lower metal, outside every MIM."""
     block.via("Metal5", "TopMetal1", x - 0.31, y - 0.31, x + 0.31, y + 0.31)
@@ -149,12 +160,7 @@ track([mt2], drains, 3.0, 3.8)
 
 # FIRST PAIR
 # A B B A with A = XM1P (gate1, stage1n) and B = XM1N (bias1, stage1p). A gates are strapped below, B gates above.
-d1a, a1, b1, b2, a2, d1b = row(["dummy1", "pair1", "pair1", "pair1", "pair1", "dummy1"], 137.5, PAIR_Y)
-for device in (d1a, d1b):
-    dummy(device, RAIL1[1])
-gate1 = [gate_strap(device, "bottom") for device in (a1, a2)]
-block.rect("Metal1", gate1[0][0], gate1[0][1], gate1[1][2], gate1[0][3])
-bias1 = [gate_strap(device, "top") for device in (b1, b2)]
+(a1, b1, b2, a2), gate1, bias1 = common_centroid("pair1", "dummy1", 137.5)
 block.rect("Metal1", gate1[0][0], bias1[0][1], gate1[1][2], bias1[0][3])
 track([a1, a2], drains, 8.2, 9.2)                      # stage1n
 track([a1, b1, b2, a2], sources, 9.8, 10.8)            # tail1
@@ -164,12 +170,7 @@ BIAS1_Y = (bias1[0][1] + bias1[0][3]) / 2
 
 # SECOND PAIR
 # A = XM2P (gate2p, outn) and B = XM2N (gate2n, outp). The output tracks sit side by side between the tail tracks.
-d2a, a3, b3, b4, a4, d2b = row(["dummy2", "pair2", "pair2", "pair2", "pair2", "dummy2"], 175.22, PAIR_Y)
-for device in (d2a, d2b):
-    dummy(device, RAIL1[1])
-gate2p = [gate_strap(device, "bottom") for device in (a3, a4)]
-block.rect("Metal1", gate2p[0][0], gate2p[0][1], gate2p[1][2], gate2p[0][3])
-gate2n = [gate_strap(device, "top") for device in (b3, b4)]
+(a3, b3, b4, a4), gate2p, gate2n = common_centroid("pair2", "dummy2", 175.22)
 block.rect("Metal1", 170.9, gate2n[0][1], gate2n[1][2], gate2n[0][3])
 GATE2N_Y = (gate2n[0][1] + gate2n[0][3]) / 2
 track([a3, b3, b4, a4], sources, 8.2, 9.4)             # tail2
