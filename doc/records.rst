@@ -377,7 +377,7 @@ extraction by ``signoff run signoff/xo_core.toml`` and ``signoff/xo_limiter.toml
    * - frequency goals (dipolar)
      - within 25 ppm of tt
      - +11.9 ppm (ff_cold), -10.0 ppm (ss_hot)
-     - +11.4 ppm (ff_cold), -9.7 ppm (ss_hot)
+     - +11.4 ppm (ff_hot), -9.7 ppm (ss_hot)
    * - duty_cycle_mismatch (clock, 30 samples at tt)
      - 45 to 55 %
      - 49.3 to 49.8 %
@@ -418,7 +418,16 @@ from the schematic.
 CI wall time
 ------------
 
-``.ci/run`` on a clean clone with an empty HOME and eight cores took 22 min 8 s (1328 s) for
-the final circuit, against 39 minutes for the first cut. The spec check took 15.6 minutes and
-the planted regulator fault 6.5 minutes. The verdict was SIGNOFF OPEN, with
-``ldo_startup_novdd`` at ss_cold and the parts not built yet as the open items.
+``.ci/run`` on a clean clone with an empty HOME and eight cores took 68 min 52 s (4132 s) with
+the drawn core and limiter extracted (commit 59fbca1), against 22 to 26 minutes for the
+schematic circuit. The whole-circuit spec check took 2607 s and its planted regulator fault 1008 s,
+xo_core.toml 95 s of spec and 88 s for its fault, and xo_limiter.toml 324 s with its 30
+mismatch samples. The verdicts were SIGNOFF OPEN for xo.toml, with only the parts not built
+yet open, and SIGNOFF PASS for xo_core.toml and xo_limiter.toml. The run misses the 30 minute
+aim by more than twice. Almost all of the growth is the extracted netlists' simulation time
+(see "Drawn core and limiter"), since every whole-circuit bench now carries about 80 more
+transistors, one for each finger that Magic reports.
+
+Earlier, on the schematic, the spec check took 15.6 minutes and the planted regulator fault
+6.5 minutes, and the verdict was SIGNOFF OPEN, with ``ldo_startup_novdd`` at ss_cold and the
+parts not built yet as the open items.

@@ -29,43 +29,43 @@ Rm = -Rd and Lm w - 1/(Cm w) = -Xd by `bleu_quartz/dipolar.py`.
 The core (xo_core) and the limiter (xo_limiter) are drawn and extracted. Every whole-circuit
 figure below comes from `signoff run signoff/xo.toml` with those two blocks simulated from
 their extracted netlists (capacitance only), and the regulator, the buffer and the decoder
-from their schematics. The corners are tt (27 C, VDD 1.2 V, VDDH 3.3 V), ss_cold and ss_hot
-(ss, wcs passives and HBT, 1.08 and 2.97 V, -40 and 85 C), and ff_cold and ff_hot (ff, bcs,
-1.32 and 3.63 V, -40 and 85 C).
+from their schematics ("extracted" in the tables). The corners are tt (27 C, VDD 1.2 V,
+VDDH 3.3 V), ss_cold and ss_hot (ss, wcs passives and HBT, 1.08 and 2.97 V, -40 and 85 C),
+and ff_cold and ff_hot (ff, bcs, 1.32 and 3.63 V, -40 and 85 C).
 
-| row | bench | limit | tt | worst corner |
-|---|---|---|---|---|
-| full-swing rising edges in the last 1 us | startup | 39 to 41 | 40 | 40 at every corner |
-| envelope growth over the last 4 us | startup | at least 0 % | +8.1 % | +5.2 % (ss_hot) |
-| small-signal Rd at 40 MHz, with C0 | negres | at most -125 ohm | -241 ohm | -151 ohm (ss_hot) |
-| equilibrium motional current | dipolar | 200 to 1000 uA | 397 uA | 385 uA (ff_hot) to 410 uA (ss_cold) |
-| Rd at 1 mA of motional current (project row) | dipolar | at least 0 ohm | +4.2 ohm | +2.7 ohm (ff_hot) |
-| frequency above fs | dipolar | within 25 ppm of tt | 132.8 ppm | +11.4 ppm (ff_cold), -9.7 ppm (ss_hot) |
-| power at the equilibrium amplitude | dipolar | at most 5.5 mW | 3.79 mW | tt only |
-| rise time, 10 to 90 % into 0.5 pF | clock | at most 200 ps | 103 ps | 158 ps (ss_hot) |
-| fall time, 90 to 10 % into 0.5 pF | clock | at most 200 ps | 103 ps | 160 ps (ss_hot) |
-| duty cycle | clock | 45 to 55 % | 49.5 % | 49.4 % (ff_cold), 49.3 to 49.9 % over 30 mismatch samples |
-| LDO phase margin, worse of start and settled load | ldo_loop | at least 50 deg | 66.6 deg | 53.7 deg (ff_cold) |
-| LDO start-load crossover (printed, no row) | ldo_loop | | 1.70 MHz | 0.92 (ss_hot) to 3.03 MHz (ff_cold) |
-| LDO settled-load crossover (printed, no row) | ldo_loop | | 1.31 MHz | 0.68 (ss_hot) to 2.12 MHz (ff_cold) |
-| rail error after trim | ldo_trim | at most 3 % | 0.62 % | 0.85 % (ss_hot), 1.03 % (worst of 30 mismatch samples) |
-| rail error at the end of power-up | startup | at most 3 % | 0.62 % | 0.67 % (ss_cold) |
-| rail peak during power-up | startup | at most 1.5 V | 1.22 V | 1.32 V (ss_cold) |
-| rail error before VDD arrives (project row) | startup | at most 3 % | 0.14 % | 2.72 % (ss_cold) |
-| rail peak, VDD first (project row) | power_order | at most 1.5 V | 1.27 V | 1.40 V (ss_cold) |
-| rail error at the end, VDD first (project row) | power_order | at most 3 % | 0.63 % | 0.68 % (ss_cold) |
-| envelope growth, VDD first (project row) | power_order | at least 0 % | +8.6 % | +5.4 % (ss_hot) |
-| rejection of VDDH at 1 MHz (stretch) | ldo_psrr | at least 30 dB | 32.4 dB | 27.8 dB (ss_hot), open |
+| row | bench | netlist | limit | tt | worst corner |
+|---|---|---|---|---|---|
+| full-swing rising edges in the last 1 us | startup | extracted | 39 to 41 | 40 | 40 at every corner |
+| envelope growth over the last 4 us | startup | extracted | at least 0 % | +8.1 % | +5.2 % (ss_hot) |
+| small-signal Rd at 40 MHz, with C0 | negres | extracted | at most -125 ohm | -241 ohm | -151 ohm (ss_hot) |
+| equilibrium motional current | dipolar | extracted | 200 to 1000 uA | 397 uA | 385 uA (ff_hot) to 410 uA (ss_cold) |
+| Rd at 1 mA of motional current (project row) | dipolar | extracted | at least 0 ohm | +4.2 ohm | +2.7 ohm (ff_hot) |
+| frequency above fs | dipolar | extracted | within 25 ppm of tt | 132.8 ppm | +11.4 ppm (ff_hot), -9.7 ppm (ss_hot) |
+| power at the equilibrium amplitude | dipolar | extracted | at most 5.5 mW | 3.79 mW | tt only |
+| rise time, 10 to 90 % into 0.5 pF | clock | extracted | at most 200 ps | 103 ps | 158 ps (ss_hot) |
+| fall time, 90 to 10 % into 0.5 pF | clock | extracted | at most 200 ps | 103 ps | 160 ps (ss_hot) |
+| duty cycle | clock | extracted | 45 to 55 % | 49.5 % | 49.4 % (ff_cold), 49.3 to 49.9 % over 30 mismatch samples |
+| LDO phase margin, worse of start and settled load | ldo_loop | extracted | at least 50 deg | 66.6 deg | 53.7 deg (ff_cold) |
+| LDO start-load crossover (printed, no row) | ldo_loop | extracted | | 1.70 MHz | 0.92 (ss_hot) to 3.03 MHz (ff_cold) |
+| LDO settled-load crossover (printed, no row) | ldo_loop | extracted | | 1.31 MHz | 0.68 (ss_hot) to 2.12 MHz (ff_cold) |
+| rail error after trim | ldo_trim | extracted | at most 3 % | 0.62 % | 0.85 % (ss_hot), 1.03 % (worst of 30 mismatch samples) |
+| rail error at the end of power-up | startup | extracted | at most 3 % | 0.62 % | 0.67 % (ss_cold) |
+| rail peak during power-up | startup | extracted | at most 1.5 V | 1.22 V | 1.32 V (ss_cold) |
+| rail error before VDD arrives (project row) | startup | extracted | at most 3 % | 0.14 % | 2.72 % (ss_cold) |
+| rail peak, VDD first (project row) | power_order | extracted | at most 1.5 V | 1.27 V | 1.40 V (ss_cold) |
+| rail error at the end, VDD first (project row) | power_order | extracted | at most 3 % | 0.63 % | 0.68 % (ss_cold) |
+| envelope growth, VDD first (project row) | power_order | extracted | at least 0 % | +8.6 % | +5.4 % (ss_hot) |
+| rejection of VDDH at 1 MHz (stretch) | ldo_psrr | extracted | at least 30 dB | 32.4 dB | 27.8 dB (ss_hot), open |
 
 The drawn blocks are also judged alone, each on its extracted netlist with the rest of the
 oscillator as schematic around it (`signoff run signoff/xo_core.toml` and
 `signoff/xo_limiter.toml`). Both pass DRC in the kit's deck and LVS.
 
-| block | area | row | bench | limit | tt | worst corner |
-|---|---|---|---|---|---|---|
-| xo_core | 67,954 um2 | small-signal Rd at 40 MHz | core_negres | at most -125 ohm | -243 ohm | -152 ohm (ss_hot) |
-| xo_core | | Rd at 1 mA (project row) | core_step | at least 0 ohm | +4.4 ohm | +2.7 ohm (ff_hot) |
-| xo_limiter | 19,119 um2 | duty cycle of outp - outn | limiter_duty | 45 to 55 % | 48.9 % | 48.8 % (ff_cold), 48.7 to 49.3 % over 30 mismatch samples |
+| block | area | row | bench | netlist | limit | tt | worst corner |
+|---|---|---|---|---|---|---|---|
+| xo_core | 67,954 um2 | small-signal Rd at 40 MHz | core_negres | extracted | at most -125 ohm | -243 ohm | -152 ohm (ss_hot) |
+| xo_core | | Rd at 1 mA (project row) | core_step | extracted | at least 0 ohm | +4.4 ohm | +2.7 ohm (ff_hot) |
+| xo_limiter | 19,119 um2 | duty cycle of outp - outn | limiter_duty | extracted | 45 to 55 % | 48.9 % | 48.8 % (ff_cold), 48.7 to 49.3 % over 30 mismatch samples |
 
 The layouts are in doc/xo_core_layout.png and doc/xo_limiter_layout.png, drawn by
 `layout/plot.py` from the built GDS (`make layout_plots`). doc/records.rst sets each row's
