@@ -5,7 +5,6 @@ Run under $PYTHON_EXE: plot.py BLOCK.gds OUT.png
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 WIDTH = 900
