@@ -49,6 +49,8 @@ and ff_cold and ff_hot (ff, bcs, 1.32 and 3.63 V, -40 and 85 C).
 | LDO start-load crossover (printed, no row) | ldo_loop | extracted | | 1.70 MHz | 0.92 (ss_hot) to 3.03 MHz (ff_cold) |
 | LDO settled-load crossover (printed, no row) | ldo_loop | extracted | | 1.31 MHz | 0.68 (ss_hot) to 2.12 MHz (ff_cold) |
 | rail error after trim | ldo_trim | extracted | at most 3 % | 0.62 % | 0.85 % (ss_hot), 1.03 % (worst of 30 mismatch samples) |
+| decoder against its model, every pair of codes | logic | RTL | none | 0 | tt only |
+| decoder outputs unknown after power-up | logic | RTL | none | 0 | tt only |
 | rail error at the end of power-up | startup | extracted | at most 3 % | 0.62 % | 0.67 % (ss_cold) |
 | rail peak during power-up | startup | extracted | at most 1.5 V | 1.22 V | 1.32 V (ss_cold) |
 | rail error before VDD arrives (project row) | startup | extracted | at most 3 % | 0.14 % | 2.72 % (ss_cold) |
@@ -76,8 +78,8 @@ schematic, is -145.5 dBc/Hz at tt and -143.7 dBc/Hz at ss_hot, against the -150 
 at. The crossings of the ranges (`make crossings`, run on the schematic before the layout)
 meet every row of their benches.
 
-The Python model, the phase-noise estimate and the decoder's own bench and flow are not built
-yet. Every open row and part stands in `signoff/pending` with its reason.
+The Python model, the phase-noise estimate and the decoder's flow are not built yet. Every
+open row and part stands in `signoff/pending` with its reason.
 
 ## Pins
 
@@ -94,10 +96,10 @@ yet. Every open row and part stands in `signoff/pending` with its reason.
 ## Getting started
 
 The project needs the tools of this machine kind on PATH: ngspice 45, Yosys with
-`read_slang`, Magic, Netgen and KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11,
-a Python with the klayout module in `$PYTHON_EXE` for the kit's PCells, and `signoff`, the
-project's sign-off command. `signoff` judges every figure against the specification. Its
-last line is the verdict, and only SIGNOFF PASS is signed off.
+`read_slang`, Icarus Verilog 13, Magic, Netgen and KLayout, the IHP SG13G2 PDK under
+`$PDK_ROOT`, Python 3.11, a Python with the klayout module in `$PYTHON_EXE` for the kit's
+PCells, and `signoff`, the project's sign-off command. `signoff` judges every figure
+against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 
 Two commands do all the set-up (Python packages, the decoder netlist, the layouts) and the work:
 
@@ -119,10 +121,10 @@ measures the limiter's share of the phase noise at 100 kHz by tone injection.
 | folder | contents |
 |---|---|
 | circuits/ | one SPICE subcircuit per block, and xo_top |
-| rtl/ | the trim decoder and its Yosys script |
+| rtl/ | the trim decoder, its Icarus testbenches (tb/) and its Yosys script |
 | layout/ | the gdstk scripts of the drawn core and limiter, on the kit's PCells, and the picture script |
 | benches/ | the ngspice testbenches that signoff runs |
-| bleu_quartz/ | the dipolar solver, the waveform fits, edge timing and the limiter's noise injection |
+| bleu_quartz/ | the dipolar solver, the waveform fits, edge timing, the limiter's noise injection and the decoder's bench driver |
 | crossings/, noise/ | configurations of the runs outside CI |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | doc/ | design review, design notes and recorded runs |
