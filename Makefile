@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-.PHONY: main test rtl layout layout_plots setup signoff crossings limiter_noise clean
+.PHONY: main test rtl layout layout_plots setup signoff crossings limiter_noise flow clean
 
 # The whole oscillator at tt: power-up, edges and envelope growth.
 main: setup rtl layout
@@ -25,6 +25,10 @@ crossings: setup rtl layout
 # Each corner runs two ngspice jobs of its own, so corners run one at a time.
 limiter_noise: setup rtl layout
 	$(SIGNOFF) sim noise/limiter.toml limiter_noise -j 1 --out build/limiter_noise
+
+# The decoder through the OpenROAD flow to its final report, with slack at the slow and fast corners.
+flow:
+	$(PYTHON) flow/run.py
 
 setup: build/setup.stamp
 
