@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-.PHONY: main test rtl layout layout_plots setup signoff crossings limiter_noise flow clean
+.PHONY: main test rtl layout layout_plots setup signoff crossings limiter_noise envelope flow clean
 
 # The whole oscillator at tt: power-up, edges and envelope growth.
 main: setup rtl layout
@@ -25,6 +25,11 @@ crossings: setup rtl layout
 # Each corner runs two ngspice jobs of its own, so corners run one at a time.
 limiter_noise: setup rtl layout
 	$(SIGNOFF) sim noise/limiter.toml limiter_noise -j 1 --out build/limiter_noise
+
+# Start-up from 10 uA on the transistors at tt against the model's envelope, outside CI; figures
+# go to doc/records.rst.
+envelope: setup rtl layout
+	$(SIGNOFF) sim records/envelope.toml envelope_long model --corner tt -j 2 --out build/envelope
 
 # The decoder through the OpenROAD flow to its final report, with slack at the slow and fast corners.
 flow:

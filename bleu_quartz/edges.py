@@ -92,3 +92,47 @@ def conversion_fit(reference, modulated, tone_amplitude, tone_frequency):
     tone = complex(0.0, -tone_amplitude)  # A sin(wt) = Re{-jA exp(jwt)}
     phasor, error = modulation_fit(reference, modulated, tone_frequency)
     return phasor / tone, error / tone_amplitude
+
+
+def tone_conversions(edges, carrier, tones):
+    """Phase modulation per volt of each tone A sin(2 pi f t), fitted jointly on one run's edges.
+
+    The phase of edge k is -2 pi carrier (edges[k] - edges[0] - k / carrier), so a late edge is a
+    phase lag. Offset, drift and curvature terms absorb the slow settling of the run. tones maps
+    a name to (frequency, amplitude); the result maps it to (conversion, standard error), with
+    the conversion complex and real for an instant response.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 16:
+        raise EdgeError(f"{edges.size} edges, at least 16 are needed")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0.0):
+        raise EdgeError("edge times must be finite and rise strictly")
+    if not carrier > 0.0 or not tones:
+        raise EdgeError("a positive carrier and at least one tone are needed")
+    period = 1.0 / carrier
+    count = np.rint((edges - edges[0]) / period)
+    if np.any(np.diff(count) != 1.0):
+        raise EdgeError("an edge is missing or doubled against the carrier period")
+
+    span = edges[-1] - edges[0]
+    phase = -2.0 * math.pi * carrier * (edges - edges[0] - count * period)
+    centre = (edges - edges[0] - span / 2.0) / span
+    columns = [np.ones_like(edges), centre, centre**2]
+    for name, (frequency, amplitude) in tones.items():
+        if not (frequency > 0.0 and amplitude > 0.0):
+            raise EdgeError(f"tone {name} needs a positive frequency and amplitude")
+        if span * frequency < 0.9:
+            raise EdgeError(f"the edges span {span * frequency:.3g} periods of tone {name}, at least 0.9 are needed")
+        w = 2.0 * math.pi * frequency
+        columns += [np.cos(w * edges), np.sin(w * edges)]
+    basis = np.column_stack(columns)
+    solution, *_ = np.linalg.lstsq(basis, phase, rcond=None)
+    scatter = phase - basis @ solution
+    error = float(np.sqrt(np.sum(scatter**2) / (edges.size - basis.shape[1]) * 2.0 / edges.size))
+
+    result = {}
+    for index, (name, (frequency, amplitude)) in enumerate(tones.items()):
+        a, b = solution[3 + 2 * index], solution[4 + 2 * index]
+        tone = complex(0.0, -amplitude)  # A sin(wt) = Re{-jA exp(jwt)}
+        result[name] = (complex(a, -b) / tone, error / amplitude)
+    return result

@@ -163,6 +163,72 @@ Layout
   C1 row, strapped to gdet instead of vss, which puts 0.75 pF to vss and 0.19 pF to emit on
   gdet in the extraction and drives Rd at 1 mA to -10.1 ohm at ff_hot and -18.2 ohm at tt.
 
+Model
+-----
+
+The model (``bleu_quartz/model.py``) predicts the crystal's equilibrium from block runs at the
+corner, not from the whole-circuit dipolar table, so that it can disagree with the
+transistors. The model bench (``bleu_quartz/model_bench.py``) runs three decks through the
+corner's sign-off netlist:
+
+- ``benches/model_loading.sp`` gives the two-port impedance matrix at 40 MHz of the pins, the
+  pad, the wire load and the limiter (with the buffer behind it), between the motional terminal
+  and the base, with the core absent.
+- ``benches/model_core.sp`` drives the core alone, on its regulator, with a 40 MHz current into
+  the base, held at nine levels from 20 to 450 uA. Each level gives the settled core impedance
+  Zc(ib) and the sink's step response.
+- ``benches/model_check.sp`` runs the whole circuit at the model's amplitude (see below).
+
+For a motional current im, the base current is ib = |z21 / (z22 + Zc(ib))| im, which is solved
+by fixed-point iteration, and the motional branch sees Z = z11 - z12 z21 / (z22 + Zc). The
+equilibrium comes from Re Z = -Rm and the frequency from Lm w - 1/(Cm w) = -Im Z, by the same
+solver as the dipolar bench. The model's amplitude then drives one whole-circuit run, held
+4.2 us from the operating point and fitted over the next 10 us, and its Rd is compared with -Rm
+(row model_agreement).
+
+The start-up envelope follows two equations:
+
+- dA/dt = -(Rm + Rd(S)) A / (2 Lm), with Rd the model's settled table,
+- tau dS/dt = A - S, with S the amplitude that the regulator has followed.
+
+tau is the mean delay (first moment) of the sink's response to the level nearest the
+equilibrium. The envelope is 100 times slower than the regulator, so only this first moment
+matters. Linearised about the equilibrium, the loop has s^2 + s/tau + a/tau = 0 with
+a = A0 dRd/dA / (2 Lm), and it settles without ringing when the damping 1/(2 sqrt(a tau)) is
+above one.
+
+The phase noise is an estimate, because ngspice has no periodic noise analysis and its .noise
+runs at the operating point, where the core still carries its full start current:
+
+- Noise near 40 MHz at the limiter's output, referred to the base by the base-to-output gain,
+  is split into the loop's part (every device except the limiter's and the buffer's) and the
+  limiter's part. The loop's part follows Leeson, e^2/A^2 (1 + (f0 / (2 QL fm))^2), with QL the
+  motional branch's Q with the loading's series loss added. The limiter's part is e^2/A^2.
+- The limiter's noise at the offset, referred to each pair's input, is turned into edge
+  phase by the conversion K of a tone in series with that pair's bias resistor, K^2 e^2 / 2.
+  The three tones (100, 200 and 300 kHz, 10 mV) run together in the check run and are fitted
+  jointly on its clk_out edges, so no run without tones is needed. A tone on one gate of the
+  second pair is half differential and half common mode, so that pair's differential
+  conversion is half the difference of its two tones.
+- Flicker noise of the core, up-converted by the oscillation, is not modelled. The buffer's
+  noise is left out.
+
+Design failures met while building the model:
+
+- **The loading deck's base floated.** With the core absent, xtal had no DC path and the
+  operating point failed after 6 minutes of gmin and source stepping. A 1 H inductor to ground
+  now holds the node, with 250 Mohm of reactance at 40 MHz.
+- **Small-signal .ac against a 20 uA step.** The core alone gave -490 ohm by .ac at the
+  operating point and -525 ohm in the transient at 20 uA (tt). The whole circuit shows the same
+  gap (negres -241 ohm, the dipolar bench's 20 uA step -265 ohm). The model therefore takes its
+  small-signal point from the transient table, and the binding row rd_small_signal keeps the
+  .ac, which is the less negative of the two.
+- **Regulator settling in the core run.** The sink's response is underdamped, with an undershoot
+  at about 0.3 us, and near the detector's saturation it still moved at 3 us. Levels close to
+  the crossing are held 3 us, fitted over their last 40 %. At tt the settled impedance at
+  340 uA moved by 0.6 ohm between a fit 1.5 to 2.5 us into the level and the last 40 % of
+  4.2 us, against the 2.5 ohm that model_agreement allows.
+
 Simulation
 ----------
 

@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from bleu_quartz import edges as edges_module
 from bleu_quartz.edges import EdgeError, conversion, conversion_fit, edges_between, phase_modulation, rising_edges
 
 CARRIER = 40e6
@@ -151,3 +152,46 @@ def test_zero_tone_fails():
     reference, modulated = modulated_edges(0.67, 1e-3)
     with pytest.raises(EdgeError, match="positive"):
         conversion(reference, modulated, 0.0, TONE)
+
+
+# ONE RUN, SEVERAL TONES
+def multitone_edges(carrier, tones, count=400, start=4.2e-6):
+    """Edges whose phase carries K A sin(2 pi f t) for each tone; a late edge is a lag."""
+    ideal = start + np.arange(count) / carrier
+    phase = sum(conversion * amplitude * np.sin(2 * math.pi * frequency * ideal)
+                for frequency, amplitude, conversion in tones)
+    return ideal - phase / (2 * math.pi * carrier)
+
+
+def test_tone_conversions_recovers_each_tone_with_its_sign():
+    tones = {"first": (100e3, 10e-3), "second_p": (200e3, 10e-3), "second_n": (300e3, 10e-3)}
+    edges = multitone_edges(40e6, [(100e3, 10e-3, 0.9), (200e3, 10e-3, 1.4), (300e3, 10e-3, -1.4)])
+    result = edges_module.tone_conversions(edges, 40e6, tones)
+    assert result["first"][0].real == pytest.approx(0.9, rel=0.02)
+    assert result["second_p"][0].real == pytest.approx(1.4, rel=0.02)
+    assert result["second_n"][0].real == pytest.approx(-1.4, rel=0.02)
+    assert abs(result["first"][0].imag) < 0.02
+
+
+def test_tone_conversions_keeps_the_tones_apart():
+    tones = {"first": (100e3, 10e-3), "second_p": (200e3, 10e-3)}
+    edges = multitone_edges(40e6, [(200e3, 10e-3, 1.0)])
+    result = edges_module.tone_conversions(edges, 40e6, tones)
+    assert abs(result["first"][0]) < 0.02
+    assert result["second_p"][0].real == pytest.approx(1.0, rel=0.02)
+
+
+def test_tone_conversions_scales_with_the_tone_amplitude():
+    edges = multitone_edges(40e6, [(100e3, 20e-3, 0.5)])
+    result = edges_module.tone_conversions(edges, 40e6, {"first": (100e3, 10e-3)})
+    assert result["first"][0].real == pytest.approx(1.0, rel=0.02)
+
+
+def test_tone_conversions_rejects_a_missing_edge_or_short_record():
+    edges = multitone_edges(40e6, [(100e3, 10e-3, 1.0)])
+    with pytest.raises(EdgeError):
+        edges_module.tone_conversions(np.delete(edges, 200), 40e6, {"first": (100e3, 10e-3)})
+    with pytest.raises(EdgeError):
+        edges_module.tone_conversions(edges[:100], 40e6, {"first": (100e3, 10e-3)})
+    with pytest.raises(EdgeError):
+        edges_module.tone_conversions(edges, 40e6, {})
