@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-.PHONY: main test rtl layout layout_plots setup signoff crossings limiter_noise flow clean
+.PHONY: main test rtl layout layout_plots setup signoff crossings limiter_noise flow datasheet clean
 
 # The whole oscillator at tt: power-up, edges and envelope growth.
 main: setup rtl layout
@@ -29,6 +29,15 @@ limiter_noise: setup rtl layout
 # The decoder through the OpenROAD flow to its final report, with slack at the slow and fast corners.
 flow:
 	$(PYTHON) flow/run.py
+
+# Plots and tables of doc/datasheet.rst, from a finished sign-off run.
+DATASHEET_RUN ?= build/signoff/xo
+datasheet: build/datasheet.stamp
+	$(PYTHON) -m bleu_quartz.datasheet --run $(DATASHEET_RUN) --out doc
+
+build/datasheet.stamp: build/setup.stamp
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	touch $@
 
 setup: build/setup.stamp
 

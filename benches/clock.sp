@@ -20,6 +20,11 @@ set num_threads=1
 save v(clk_out) v(vdd)
 tran 50p 1.5u 0 200p
 
+* WAVEFORMS FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+wrdata clock.data v(clk_out)
+
 * THRESHOLDS
 let supply = v(vdd)[length(time) - 1]
 let low = 0.1*supply

@@ -30,6 +30,13 @@ save v(fb) v(fbin)
 * START LOAD
 op
 ac dec 50 1 100Meg
+
+* LOOP GAIN FOR THE DATASHEET
+let loop_gain_db = db(-v(fb)/v(fbin))
+let loop_phase_deg = 180/pi*cph(-v(fb)/v(fbin))
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.data loop_gain_db loop_phase_deg
 let start_gains = mag(-v(fb)/v(fbin))
 let start_margins = 180 + 180/pi*cph(-v(fb)/v(fbin))
 let start_tones = real(frequency)

@@ -25,6 +25,11 @@ set num_threads=1
 save v(clk_out) v(xdut.vreg) i(vmot) v(vdd)
 tran 0.5n 10u 0 0.5n uic
 
+* WAVEFORMS FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+wrdata startup.data v(xdut.vreg) i(vmot)
+
 meas tran rail_peak_v max v(xdut.vreg)
 meas tran rail_before_vdd avg v(xdut.vreg) from=3.5u to=4u
 meas tran rail_end avg v(xdut.vreg) from=9.5u to=10u

@@ -69,6 +69,10 @@ oscillator as schematic around it (`signoff run signoff/xo_core.toml` and
 | xo_core | | Rd at 1 mA (project row) | core_step | extracted | at least 0 ohm | +4.4 ohm | +2.7 ohm (ff_hot) |
 | xo_limiter | 19,119 um2 | duty cycle of outp - outn | limiter_duty | extracted | 45 to 55 % | 48.9 % | 48.8 % (ff_cold), 48.7 to 49.3 % over 30 mismatch samples |
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gathers the pins, the operating
+conditions, the trim codes, every row at every corner and the plots. Its tables and plots
+are generated from a finished sign-off run by `make datasheet`.
+
 The layouts are in doc/xo_core_layout.png and doc/xo_limiter_layout.png, drawn by
 `layout/plot.py` from the built GDS (`make layout_plots`). doc/records.rst sets each row's
 schematic and extracted figures side by side.
