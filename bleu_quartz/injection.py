@@ -99,8 +99,8 @@ def with_parameters(body, values):
 
 
 # NOISE
-def read_point(path):
-    """Vectors of a one-point ngspice ASCII raw file, by name."""
+def read_vectors(path):
+    """Names and a points-by-vectors table of the real parts in an ngspice ASCII raw file."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -113,14 +113,27 @@ def read_point(path):
         first = lines.index("Variables:") + 1
         names = [lines[first + k].split()[1] for k in range(count)]
         values = " ".join(lines[lines.index("Values:") + 1:]).split()
-        numbers = [float(value.split(",")[0]) for value in values[1:count + 1]]
     except (StopIteration, ValueError, IndexError):
         raise InjectionError(f"{path} is not a complete ngspice ASCII raw file") from None
-    if points != 1 or len(numbers) != count:
-        raise InjectionError(f"{path} holds {points} points and {len(numbers)} of {count} values")
-    if not all(math.isfinite(number) for number in numbers):
+    if points < 1 or len(values) != points * (count + 1):
+        raise InjectionError(f"{path} holds {points} points and {len(values) - points} of {points * count} values")
+    try:
+        # Each point starts with its index, then one field per vector
+        table = [[float(value.split(",")[0]) for value in values[row * (count + 1) + 1:(row + 1) * (count + 1)]]
+                 for row in range(points)]
+    except (StopIteration, ValueError, IndexError):
+        raise InjectionError(f"{path} is not a complete ngspice ASCII raw file") from None
+    if not all(math.isfinite(number) for row in table for number in row):
         raise InjectionError(f"{path} holds a non-finite value")
-    return dict(zip(names, numbers))
+    return names, table
+
+
+def read_point(path):
+    """Vectors of a one-point ngspice ASCII raw file, by name."""
+    names, table = read_vectors(path)
+    if len(table) != 1:
+        raise InjectionError(f"{path} holds {len(table)} points, one is needed")
+    return dict(zip(names, table[0]))
 
 
 def device_noise(vectors, prefix):

@@ -135,23 +135,28 @@ def period_average(time, signal, period):
     return time[inside], (weights[inside] - earlier) / period
 
 
-def mean_delay(time, signal, period):
-    """First moment of a step response: integral of (x - x_end) over (x_start - x_end).
+def settling_time(time, signal, period, before):
+    """Last time the response to a step from the level before lies more than 1/e of the step from its end.
 
-    It is the time constant of a first-order response, and the low-frequency delay of any
-    stable one, which is all that the slow crystal envelope sees of the regulator.
+    It is the time constant of a first-order response, and the decay of the ringing of an
+    underdamped one. The level at the end is the mean of the record's last period.
     """
     time, average = period_average(time, signal, period)
     if time.size < 4:
         raise ModelError("a step response needs at least four samples after one period")
     final = float(np.mean(average[time >= time[-1] - period]))
-    change = average[0] - final
+    change = before - final
     if abs(change) <= 1e-9 * max(1.0, abs(final)):
         raise ModelError("the step response does not move")
-    excess = (average - final) / change
-    # Measured from the first full period and scaled by the level there, which cancels the
-    # moving average's own half-period lag
-    return float(np.sum(0.5 * (excess[1:] + excess[:-1]) * np.diff(time)))
+    # The average at t stands for the period before it, centred half a period earlier
+    start = time[0] - period
+    outside = np.nonzero(np.abs(average - final) > abs(change) / math.e)[0]
+    if outside.size == 0:
+        return period / 2.0
+    last = int(outside[-1])
+    if time[last] > time[0] + 0.8 * (time[-1] - time[0]):
+        raise ModelError("the step response has not settled in the first 80 % of the record")
+    return float(time[last + 1] - period / 2.0 - start)
 
 
 # START-UP ENVELOPE

@@ -11,7 +11,8 @@ from . import model, waveform
 from .dipolar import CRYSTAL, DipolarError
 from .dipolar_bench import BenchError, find_steps, settled_window
 from .edges import EdgeError, edges_between, rising_edges, tone_conversions
-from .injection import InjectionError, device_noise, read_point, resolve_includes, simulate, with_parameters
+from .injection import (InjectionError, device_noise, read_point, read_vectors, resolve_includes, simulate,
+                        with_parameters)
 from .model import ModelError, TwoPort
 from .waveform import WaveformError
 
@@ -90,27 +91,13 @@ def printed(log, names):
 
 def read_sweep(path):
     """Real vectors of a multi-point ngspice ASCII raw file, by name."""
-    path = Path(path)
     try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise ModelBenchError(f"cannot read {path}: {error.strerror}") from None
-    try:
-        count = next(int(line.split(":")[1]) for line in lines if line.startswith("No. Variables:"))
-        points = next(int(line.split(":")[1]) for line in lines if line.startswith("No. Points:"))
-        first = lines.index("Variables:") + 1
-        names = [lines[first + k].split()[1] for k in range(count)]
-        values = " ".join(lines[lines.index("Values:") + 1:]).split()
-    except (StopIteration, ValueError, IndexError):
-        raise ModelBenchError(f"{path} is not a complete ngspice ASCII raw file") from None
-    if len(values) != points * (count + 1) or points < 2:
-        raise ModelBenchError(f"{path} holds {len(values)} fields for {points} points of {count} vectors")
-    try:
-        table = np.array([float(value.split(",")[0]) for value in values]).reshape(points, count + 1)[:, 1:]
-    except ValueError:
-        raise ModelBenchError(f"{path} holds a field that is not a number") from None
-    if not np.all(np.isfinite(table)):
-        raise ModelBenchError(f"{path} holds a non-finite value")
+        names, table = read_vectors(path)
+    except InjectionError as error:
+        raise ModelBenchError(str(error)) from None
+    if len(table) < 2:
+        raise ModelBenchError(f"{path} holds {len(table)} points, a sweep needs two or more")
+    table = np.array(table)
     return {name: table[:, k] for k, name in enumerate(names)}
 
 
@@ -140,12 +127,14 @@ def core_table(path):
 
 
 def regulator_delay(core, responses, base_current):
-    """Mean delay of the sink after the step nearest the base current; the first step leaves the operating point."""
+    """Settling of the sink after the step nearest the base current; the first step leaves the operating point."""
     if len(responses) < 2:
         raise ModelBenchError("the core run holds no step after its first")
     nearest = 1 + int(np.argmin(np.abs(core.current[1:] - base_current)))
+    previous_time, (previous,) = responses[nearest - 1]
+    before = float(np.mean(previous[previous_time >= previous_time[-1] - 1.0 / CARRIER]))
     time, (sink,) = responses[nearest]
-    return model.mean_delay(time, sink, 1.0 / CARRIER)
+    return model.settling_time(time, sink, 1.0 / CARRIER, before)
 
 
 # RUNS
@@ -296,7 +285,7 @@ def main(argv=None):
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         figures = measure(header, netlist, os.environ["SIGNOFF_DIR"], options.tone)
     except (ModelBenchError, ModelError, BenchError, DipolarError, EdgeError, InjectionError,
-            WaveformError, OSError) as error:
+            WaveformError, OSError, ValueError) as error:
         print(f"model_bench: error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -191,9 +191,10 @@ The start-up envelope follows two equations:
 - dA/dt = -(Rm + Rd(S)) A / (2 Lm), with Rd the model's settled table,
 - tau dS/dt = A - S, with S the amplitude that the regulator has followed.
 
-tau is the mean delay (first moment) of the sink's response to the level nearest the
-equilibrium. The envelope is 100 times slower than the regulator, so only this first moment
-matters. Linearised about the equilibrium, the loop has s^2 + s/tau + a/tau = 0 with
+tau is the settling time of the sink's response to the level nearest the equilibrium, the
+last time that the response lies more than 1/e of the step from its end. For a first-order
+response this is its time constant, and for a ringing one the decay of the ringing. The
+envelope is 100 times slower than the regulator, so the exact shape does not matter. Linearised about the equilibrium, the loop has s^2 + s/tau + a/tau = 0 with
 a = A0 dRd/dA / (2 Lm), and it settles without ringing when the damping 1/(2 sqrt(a tau)) is
 above one.
 
@@ -223,6 +224,11 @@ Design failures met while building the model:
   gap (negres -241 ohm, the dipolar bench's 20 uA step -265 ohm). The model therefore takes its
   small-signal point from the transient table, and the binding row rd_small_signal keeps the
   .ac, which is the less negative of the two.
+- **The regulator's first moment can be negative.** The model first took tau as the first
+  moment of the sink's step response. At ff_cold the response to the 300 and 320 uA levels
+  undershoots by more than the step itself and rings (0.253 V, 0.277 V, 0.263 V, 0.273 V over
+  the first microsecond), so the first moment came out at -0.23 and -0.15 us and the damping
+  had no square root. The settling time above is positive for every such response.
 - **Regulator settling in the core run.** The sink's response is underdamped, with an undershoot
   at about 0.3 us, and near the detector's saturation it still moved at 3 us. Levels close to
   the crossing are held 3 us, fitted over their last 40 %. At tt the settled impedance at

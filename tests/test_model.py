@@ -80,22 +80,32 @@ def test_rd_error_in_both_directions():
     assert model.rd_error_pct(25.0) == pytest.approx(200.0)
 
 
-def test_mean_delay_of_a_first_order_step_with_ripple():
+def test_settling_time_of_a_first_order_step_with_ripple():
     time = np.arange(0.0, 6e-6, 0.5e-9)
     for tau in (0.3e-6, 0.6e-6):
         sink = 0.2 + 0.1 * np.exp(-time / tau) + 0.005 * np.sin(2 * math.pi * 40e6 * time)
-        assert model.mean_delay(time, sink, 25e-9) == pytest.approx(tau, rel=0.03)
-    # A rising response gives the same delay as a falling one
+        assert model.settling_time(time, sink, 25e-9, before=0.3) == pytest.approx(tau, rel=0.05)
+    # A rising response gives the same time as a falling one
     rising = 0.3 - 0.1 * np.exp(-time / 0.6e-6)
-    assert model.mean_delay(time, rising, 25e-9) == pytest.approx(0.6e-6, rel=0.03)
+    assert model.settling_time(time, rising, 25e-9, before=0.2) == pytest.approx(0.6e-6, rel=0.05)
 
 
-def test_mean_delay_of_a_still_signal_fails():
+def test_settling_time_of_a_ringing_step_is_its_decay():
+    # An undershoot larger than the step itself, decaying with 0.5 us
+    time = np.arange(0.0, 8e-6, 0.5e-9)
+    sink = 0.25 + 0.05 * np.exp(-time / 0.5e-6) * np.cos(2 * math.pi * 1e6 * time) - 0.05 * np.exp(-time / 0.05e-6)
+    settled = model.settling_time(time, sink, 25e-9, before=0.25 + 0.02)
+    assert 0.5e-6 < settled < 1.5e-6
+
+
+def test_settling_time_of_a_still_or_unsettled_signal_fails():
     time = np.arange(0.0, 2e-6, 1e-9)
     with pytest.raises(ModelError):
-        model.mean_delay(time, np.full_like(time, 0.3), 25e-9)
+        model.settling_time(time, np.full_like(time, 0.3), 25e-9, before=0.3)
     with pytest.raises(ModelError):
-        model.mean_delay(time[:10], np.full(10, 0.3), 25e-9)
+        model.settling_time(time[:10], np.full(10, 0.3), 25e-9, before=0.2)
+    with pytest.raises(ModelError):
+        model.settling_time(time, 0.25 + 0.05 * np.cos(2 * math.pi * 2e6 * time), 25e-9, before=0.3)
 
 
 def test_envelope_grows_at_the_small_signal_rate():

@@ -82,8 +82,11 @@ schematic, is -145.5 dBc/Hz at tt and -143.7 dBc/Hz at ss_hot, against the -150 
 at. The crossings of the ranges (`make crossings`, run on the schematic before the layout)
 meet every row of their benches.
 
-The Python model, the phase-noise estimate and the decoder's flow are not built yet. Every
-open row and part stands in `signoff/pending` with its reason.
+The Python model (`bleu_quartz/model.py`, the model bench `bleu_quartz/model_bench.py`)
+predicts the equilibrium from runs of the core alone and of the pins' and limiter's loading at
+each corner, and one whole-circuit run at the predicted amplitude checks it. Its phase noise is
+an estimate, because ngspice has no periodic noise analysis. doc/design_notes.rst (Model) gives
+its equations. Every open row stands in `signoff/pending` with its reason.
 
 ## Pins
 
@@ -100,7 +103,8 @@ open row and part stands in `signoff/pending` with its reason.
 ## Getting started
 
 The project needs the tools of this machine kind on PATH: ngspice 45, Yosys with
-`read_slang`, Icarus Verilog 13, Magic, Netgen and KLayout, the IHP SG13G2 PDK under
+`read_slang`, Icarus Verilog 13, OpenROAD with its flow scripts in `$FLOW_HOME`, Magic, Netgen
+and KLayout, the IHP SG13G2 PDK under
 `$PDK_ROOT`, Python 3.11, a Python with the klayout module in `$PYTHON_EXE` for the kit's
 PCells, and `signoff`, the project's sign-off command. `signoff` judges every figure
 against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off.
@@ -109,16 +113,19 @@ Two commands do all the set-up (Python packages, the decoder netlist, the layout
 
 ```
 make main    # the whole oscillator at tt: power-up, clock edges and envelope growth
-make test    # the unit tests of the dipolar solver, the waveform fits and the edge timing
+make test    # the unit tests of the solver, the model, the fits, the edge timing and the drivers
 ```
 
 `make main` exits non-zero when a row that the startup bench prints is missed at tt.
 `make layout` builds the GDS of the drawn blocks into build/gds (no GDS is committed).
 `make signoff` runs `signoff run signoff/xo.toml` over every corner and mismatch sample, and
-CI (`.ci/run`) runs it on every configuration in signoff/. Open items stand in `signoff/pending`, each with its reason. Two longer
+CI (`.ci/run`) runs it on every configuration in signoff/. Open items stand in `signoff/pending`, each with its reason. Three longer
 runs stay outside CI, and their figures are in doc/records.rst: `make crossings` runs the
-shortest benches at the crossings of the specification's ranges, and `make limiter_noise`
-measures the limiter's share of the phase noise at 100 kHz by tone injection.
+shortest benches at the crossings of the specification's ranges, `make limiter_noise`
+measures the limiter's share of the phase noise at 100 kHz by tone injection, and
+`make envelope` runs the crystal's start-up from 10 uA on the transistors against the model's
+envelope. `make flow` runs the decoder's OpenROAD flow alone, and `make datasheet` draws the
+datasheet's plots and tables from a finished sign-off run.
 
 ## Layout of the repository
 
@@ -128,8 +135,9 @@ measures the limiter's share of the phase noise at 100 kHz by tone injection.
 | rtl/ | the trim decoder, its Icarus testbenches (tb/) and its Yosys script |
 | layout/ | the gdstk scripts of the drawn core and limiter, on the kit's PCells, and the picture script |
 | benches/ | the ngspice testbenches that signoff runs |
-| bleu_quartz/ | the dipolar solver, the waveform fits, edge timing, the limiter's noise injection and the decoder's bench driver |
-| crossings/, noise/ | configurations of the runs outside CI |
+| bleu_quartz/ | the dipolar solver, the model and its bench, the waveform fits, edge timing, the limiter's noise injection, the decoder's bench driver and the datasheet generator |
+| flow/ | the decoder's OpenROAD configuration, constraints and run script |
+| crossings/, noise/, records/ | configurations of the runs outside CI |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
-| doc/ | design review, design notes and recorded runs |
+| doc/ | datasheet, design review, design notes and recorded runs |
 | tests/ | unit tests, test inputs (cases/) and planted faults (faults/) |
