@@ -26,7 +26,7 @@ crossings: setup rtl layout
 limiter_noise: setup rtl layout
 	$(SIGNOFF) sim noise/limiter.toml limiter_noise -j 1 --out build/limiter_noise
 
-# Start-up from 10 uA on the transistors at tt against the model's envelope, outside CI; figures
+# Start-up from 50 uA on the transistors at tt against the model's envelope, outside CI; figures
 # go to doc/records.rst.
 envelope: setup rtl layout
 	$(SIGNOFF) sim records/envelope.toml envelope_long model --corner tt -j 2 --out build/envelope

@@ -1,4 +1,4 @@
-envelope_long: crystal start-up from 10 uA to the settled amplitude
+envelope_long: crystal start-up from 50 uA to the settled amplitude
 
 .include circuits/xo_top.spice
 .include benches/board.inc
@@ -14,7 +14,7 @@ Xpins xtal xc crystal_pins
 * MOTIONAL BRANCH
 Vmot xc m1 0
 Rm m1 m2 25
-Lm m2 m3 3.17m ic=10u
+Lm m2 m3 3.17m ic=50u
 Cm m3 0 5f
 
 * Trapezoidal integration keeps the crystal's Q, which gear would damp.
@@ -24,7 +24,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vmot)
-tran 0.5n 250u 0 0.5n uic
+tran 0.5n 140u 0 0.5n uic
 wrdata envelope_long.data i(vmot)
 .endc
 .end

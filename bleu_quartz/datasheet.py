@@ -18,6 +18,8 @@ CLOCK_CORNERS = ("tt", "ss_hot")
 NOISE_CORNERS = ("tt", "ss_hot")
 MODEL_BENCH = "model"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+BENCH_NETLISTS = {"model": "model", "logic": "RTL", "flow": "routed"}
+DRAWN_WORD = "extracted core and limiter"
 NOT_RUN = "not run"
 
 FIGURE_SIZE = (6.0, 3.5)  # in
@@ -115,7 +117,7 @@ def read_values(path):
 
 
 def read_figures(path):
-    """Figures printed as 'name = value' in a run.log, in the order printed."""
+    """Figures printed as 'name = value' in a command bench's log, in the order printed."""
     figures = {}
     for line in read_text(path, "model figures").splitlines():
         match = FIGURE_LINE.match(line)
@@ -124,7 +126,7 @@ def read_figures(path):
         try:
             value = float(match.group(2))
         except ValueError:
-            continue
+            raise DatasheetError(f"{path}: {match.group(1)} is not a number: {match.group(2)!r}") from None
         figures[match.group(1)] = value
     if not figures:
         raise DatasheetError(f"{path} prints no figures")
@@ -228,10 +230,12 @@ def row_cells(row, values):
             cells[corner] = NOT_RUN
 
     netlists = sorted({entry[2] for entry in found.values()})
-    if row["bench"] == MODEL_BENCH:
-        netlist = "model"
+    if row["bench"] in BENCH_NETLISTS:
+        netlist = BENCH_NETLISTS[row["bench"]]
     else:
-        netlist = ", ".join(netlists)
+        # signoff names the whole circuit's netlist schematic while any block is, so the
+        # drawn blocks are named here
+        netlist = ", ".join(netlists).replace("schematic", DRAWN_WORD)
 
     figures = {where: entry[0] for where, entry in found.items()}
     if figures:
@@ -283,11 +287,11 @@ def model_table(figures_by_corner, run):
 def model_figures(spec):
     figures = {}
     for corner in CORNERS:
-        path = spec / MODEL_BENCH / corner / "run.log"
+        path = spec / MODEL_BENCH / corner / "command.log"
         if path.exists():
             figures[corner] = read_figures(path)
     if not figures:
-        raise DatasheetError(f"no model run in {spec / MODEL_BENCH} (run.log at none of {', '.join(CORNERS)})")
+        raise DatasheetError(f"no model run in {spec / MODEL_BENCH} (command.log at none of {', '.join(CORNERS)})")
     return figures
 
 

@@ -415,8 +415,167 @@ on the schematic, with dipolar at 13 to 20 minutes a corner and ldo_loop at 12 t
 run again. ``make crossings`` now simulates the extracted blocks, but its figures above come
 from the schematic.
 
+Model against the transistors
+-----------------------------
+
+The model bench (``bleu_quartz/model_bench.py``, doc/design_notes.rst, Model) ran at each
+corner in the clean-clone CI run of commit 1d5d306 (``signoff run signoff/xo.toml``), with the
+drawn core and limiter extracted. The same figures came from ``signoff sim`` runs of the bench
+at each corner while it was designed. The dipolar column is the dipolar bench's equilibrium in
+the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - model, motional current
+     - dipolar bench
+     - check run, Rd at the model's current
+     - model_agreement
+     - regulator time, damping
+     - start-up from 10 uA
+   * - tt
+     - 397.4 uA
+     - 396.5 uA
+     - -24.51 ohm
+     - 1.9 %
+     - 0.25 us, 4.6
+     - 136 us
+   * - ss_cold
+     - 409.7 uA
+     - 410.1 uA
+     - -24.30 ohm
+     - 2.8 %
+     - 0.22 us, 4.7
+     - 135 us
+   * - ss_hot
+     - 391.7 uA
+     - 391.1 uA
+     - -24.66 ohm
+     - 1.4 %
+     - 0.47 us, 4.3
+     - 231 us
+   * - ff_cold
+     - 403.6 uA
+     - 405.9 uA
+     - -25.22 ohm
+     - 0.9 %
+     - 1.77 us, 1.43
+     - 102 us
+   * - ff_hot
+     - 382.5 uA
+     - 384.6 uA
+     - -24.66 ohm
+     - 1.4 %
+     - 0.30 us, 4.8
+     - 142 us
+
+Near the crossing Rd rises by 0.47 (ss_hot) to 1.08 ohm/uA (ff_cold), so the 10 % allowed
+(2.5 ohm) asks for the amplitude within 2 to 5 uA. The model's Rd at 350, 400 and 450 uA at
+tt (-58.9, -23.2 and +1.8 ohm) lies within 1 ohm of the dipolar bench's steps (-58.4, -22.5
+and +2.8 ohm), and its reactance at 400 uA agrees to 0.1 ohm. The regulator's damping is
+lowest at ff_cold, where the sink rings after each level, and it is still above one, so the
+amplitude settles without overshoot at every corner.
+
+The check run carries the three limiter tones. Their effect on Rd was not run apart.
+
+CPU time at tt, with other jobs running beside it: the model bench took 10.6 min (the loading
+deck seconds, the core alone 5.0 min, the check run 5.5 min), the dipolar bench 15.6 min
+(both ``signoff sim ... --corner tt``, each one ngspice job with one thread).
+
+The phase-noise estimate at 100 kHz is below, in dBc/Hz. The loop's part is the noise of every
+device but the limiter's and the buffer's, near 40 MHz at the base. The limiter's near the
+carrier is its pairs' noise referred to the base, and at the offset its noise at 100 kHz
+turned into edge phase by the tones' conversions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - base amplitude
+     - loop
+     - limiter near the carrier
+     - limiter at the offset
+     - total
+   * - tt
+     - 84.7 mV
+     - -149.0
+     - -146.0
+     - -151.2
+     - -143.4
+   * - ss_cold
+     - 81.0 mV
+     - -148.7
+     - -147.3
+     - -153.2
+     - -144.4
+   * - ss_hot
+     - 77.5 mV
+     - -150.2
+     - -143.6
+     - -151.4
+     - -142.1
+   * - ff_cold
+     - 93.2 mV
+     - -149.4
+     - -148.4
+     - -151.4
+     - -144.8
+   * - ff_hot
+     - 88.4 mV
+     - -149.5
+     - -144.9
+     - -149.1
+     - -142.5
+
+At tt the tones gave 1.16 rad/V through the first pair's bias resistor and 1.26 rad/V for a
+differential step at the second pair, each with a standard error of 0.05 rad/V. The limiter's
+share on the extracted netlist is -144.8 dBc/Hz at tt, against -145.5 dBc/Hz from
+``make limiter_noise`` on the schematic. The stretch row phase_noise_floor (-145 dBc/Hz) is
+missed at every corner, by 0.2 dB at ff_cold to 2.9 dB at ss_hot, and the limiter's noise near
+the carrier is the largest part wherever it is missed most.
+
+The planted fault core_reference_narrow (the start reference resistor at 0.5 um instead of
+1 um, in the schematic and the layout) ran in a patched clone. negres printed -98.8 ohm at tt
+and -5.9 ohm at ss_hot, so rd_small_signal fails. The model bench at tt then put the
+equilibrium at 176.7 uA (base 37.7 mV), below the 200 uA limit of motional_current, with
+L(100 kHz) at -138.3 dBc/Hz and the envelope at 94 % of its equilibrium after 400 us. Its
+check run still agreed within 6.5 %.
+
+Start-up against the model's envelope
+-------------------------------------
+
+``make envelope`` (records/envelope.toml, ``benches/envelope_long.sp`` with the post
+``bleu_quartz/envelope_record.py``) runs the whole circuit at tt with the drawn core and limiter
+extracted, the supplies on from the start, and the crystal's motional branch started by its
+initial current. The post takes the peak of the motional current in each period, the settled
+amplitude as the mean peak over the last 10 us, and the start-up time as the first time the
+envelope reaches 90 % of it.
+
+The first attempt started from 10 uA and ran 250 us. It did not finish within the bench's
+120 minutes, with CI running on the other cores beside it, and printed no figure. It was
+shortened to start from 50 uA and run 140 us.
+
+The model's envelope at tt (model bench in the clean-clone CI run of commit 1d5d306) reaches
+50 uA at 43.0 us and 90 % of its 397.3 uA equilibrium at 136.4 us, so it takes 93.4 us from
+50 uA.
+
 CI wall time
 ------------
+
+``.ci/run`` on a clean clone of commit 1d5d306, with an empty HOME, a copy of the shared folder
+beside it and eight cores, exited 0 in 97 min 5 s. It now also runs the model bench at five
+corners, the decoder's Icarus benches and OpenROAD flow, and two more planted faults. The
+whole-circuit spec check took 3193 s and its three planted faults 2111 s. The regulator fault
+reruns ldo_loop at five corners (12 to 19 minutes a corner in the run before), and the other two
+rerun the logic bench and negres. xo_core.toml took 105 s of spec and 86 s
+for its fault, and xo_limiter.toml 318 s. All three configurations gave SIGNOFF PASS. The run
+misses the 30 minute aim by more than three times, and stays within the 120 minute bound.
+Every row needs its bench in CI, so no bench was moved to a make target. The spec check is
+bound by the extracted netlists' transient benches (dipolar, ldo_loop, the model's core and
+check runs), which take 10 to 20 minutes a corner each.
+
+The run before the model:
 
 ``.ci/run`` on a clean clone with an empty HOME and eight cores took 68 min 52 s (4132 s) with
 the drawn core and limiter extracted (commit 59fbca1), against 22 to 26 minutes for the

@@ -185,11 +185,19 @@ def test_worst_of_a_range_is_the_nearer_edge(order):
 
 # MODEL FIGURES
 def test_model_figures_by_name(tmp_path):
-    path = tmp_path / "run.log"
+    path = tmp_path / "command.log"
     path.write_text("model_bench: core alone at 5 amplitudes\nstartup_us = 812.5\n"
                     "rail_peak_v         =  1.2e+00 at=  4.7e-06\nphase_noise_100k_dbc = -146.2\n")
 
     assert datasheet.read_figures(path) == {"startup_us": 812.5, "phase_noise_100k_dbc": -146.2}
+
+
+def test_garbled_model_figure_fails(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text("startup_us = 812.5\nphase_noise_100k_dbc = -146,2\n")
+
+    with pytest.raises(DatasheetError, match="not a number"):
+        datasheet.read_figures(path)
 
 
 def test_missing_model_run_fails(tmp_path):
@@ -205,3 +213,12 @@ def test_missing_column_fails(tmp_path):
 
     with pytest.raises(DatasheetError, match="loop_dbc_hz missing"):
         datasheet.read_columns(path, ("offset_hz", "total_dbc_hz", "loop_dbc_hz"))
+
+
+def test_netlist_words_by_bench():
+    values = {("rd_small_signal", "tt"): (-241.0, "ohm", "schematic"),
+              ("logic_bench", "tt"): (0.0, "failures", "configured")}
+    _, analog, _ = datasheet.row_cells({"name": "rd_small_signal", "max": -125, "bench": "negres"}, values)
+    _, logic, _ = datasheet.row_cells({"name": "logic_bench", "max": 0, "corners": ["tt"], "bench": "logic"}, values)
+    assert analog == "extracted core and limiter"
+    assert logic == "RTL"

@@ -49,8 +49,13 @@ and ff_cold and ff_hot (ff, bcs, 1.32 and 3.63 V, -40 and 85 C).
 | LDO start-load crossover (printed, no row) | ldo_loop | extracted | | 1.70 MHz | 0.92 (ss_hot) to 3.03 MHz (ff_cold) |
 | LDO settled-load crossover (printed, no row) | ldo_loop | extracted | | 1.31 MHz | 0.68 (ss_hot) to 2.12 MHz (ff_cold) |
 | rail error after trim | ldo_trim | extracted | at most 3 % | 0.62 % | 0.85 % (ss_hot), 1.03 % (worst of 30 mismatch samples) |
-| decoder against its model, every pair of codes | logic | RTL | none | 0 | tt only |
-| decoder outputs unknown after power-up | logic | RTL | none | 0 | tt only |
+| decoder against its model, every pair of codes | logic | RTL | no failure | 0 | run once |
+| decoder outputs unknown after power-up | logic | RTL | no unknown output | 0 | run once |
+| decoder setup slack, slow and fast corners, 5 % derate | flow | routed | at least 0 ns | | 8.23 ns (slow) |
+| decoder hold slack, slow and fast corners, 5 % derate | flow | routed | at least 0 ns | | 0.29 ns (fast) |
+| decoder route and DRC violations | flow | routed | none | | 0 |
+| transistor Rd at the model's amplitude, against -Rm | model | extracted | within 10 % | 1.9 % | 2.8 % (ss_cold) |
+| phase noise at 100 kHz, Leeson estimate (stretch) | model | model | at most -145 dBc/Hz | -143.4 dBc/Hz | -142.1 dBc/Hz (ss_hot), open |
 | rail error at the end of power-up | startup | extracted | at most 3 % | 0.62 % | 0.67 % (ss_cold) |
 | rail peak during power-up | startup | extracted | at most 1.5 V | 1.22 V | 1.32 V (ss_cold) |
 | rail error before VDD arrives (project row) | startup | extracted | at most 3 % | 0.14 % | 2.72 % (ss_cold) |
@@ -123,7 +128,7 @@ CI (`.ci/run`) runs it on every configuration in signoff/. Open items stand in `
 runs stay outside CI, and their figures are in doc/records.rst: `make crossings` runs the
 shortest benches at the crossings of the specification's ranges, `make limiter_noise`
 measures the limiter's share of the phase noise at 100 kHz by tone injection, and
-`make envelope` runs the crystal's start-up from 10 uA on the transistors against the model's
+`make envelope` runs the crystal's start-up from 50 uA on the transistors against the model's
 envelope. `make flow` runs the decoder's OpenROAD flow alone, and `make datasheet` draws the
 datasheet's plots and tables from a finished sign-off run.
 
