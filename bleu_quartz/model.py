@@ -6,7 +6,6 @@ import numpy as np
 from . import dipolar
 from .dipolar import CRYSTAL, DipolarError
 
-BOLTZMANN = 1.380649e-23
 
 
 class ModelError(ValueError):

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import model, waveform
-from .dipolar import CRYSTAL, DipolarError
+from .dipolar import DipolarError
 from .dipolar_bench import BenchError, find_steps, settled_window
 from .edges import EdgeError, edges_between, rising_edges, tone_conversions
 from .injection import (InjectionError, device_noise, read_point, read_vectors, resolve_includes, simulate,
@@ -30,7 +30,7 @@ TONES = {
 SETTLE = 4.2e-6  # the check run leaves the operating point, as the dipolar deck's first step does
 STOP = 14.2e-6
 OFFSET = 100e3
-START_CURRENT = 10e-6  # A, the envelope's initial motional current, as in make envelope
+START_CURRENT = 10e-6  # A, the envelope's initial motional current
 ENVELOPE_STOP = 400e-6
 ENVELOPE_STEPS = 40000
 IN_LOOP_EXCLUDED = ("xdut.xlimiter", "xdut.xbuffer")  # outside the loop, past the base

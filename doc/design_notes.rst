@@ -214,6 +214,22 @@ runs at the operating point, where the core still carries its full start current
 - Flicker noise of the core, up-converted by the oscillation, is not modelled. The buffer's
   noise is left out.
 
+Attempts at the phase-noise floor:
+
+- The stretch row phase_noise_floor (-145 dBc/Hz at 100 kHz) is missed at every corner, by
+  0.2 dB at ff_cold to 2.9 dB at ss_hot. The loop's own noise gives -148.7 to -150.2 dBc/Hz,
+  and the limiter's noise near the carrier, referred to the 77 to 93 mV base swing, is the
+  largest part where the row is missed most (-143.6 dBc/Hz at ss_hot).
+- Three limiter designs were tried before the layout (doc/records.rst, Limiter noise): a first
+  pair at 200, 400 and 600 uA, which gave -144.0, -146.7 and -148.2 dBc/Hz for the limiter
+  alone at 560 uA of motional current. The 600 uA tail stopped the power-up run at ff_cold and
+  was not kept. The final 300 uA pair gives -145.5 dBc/Hz on the schematic and -144.8 dBc/Hz
+  extracted (tt).
+- Every part referred to the base falls as the base swing grows, by 6 dB for twice the set
+  amplitude. The regulator must still cancel the core's gain by 1 mA of motional current
+  (regulator_authority), and the present equilibrium of 380 to 410 uA leaves about 2.7 ohm of
+  margin there at ff_hot, so a higher set point was not tried.
+
 Design failures met while building the model:
 
 - **The loading deck's base floated.** With the core absent, xtal had no DC path and the
