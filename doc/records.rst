@@ -556,9 +556,28 @@ The first attempt started from 10 uA and ran 250 us. It did not finish within th
 120 minutes, with CI running on the other cores beside it, and printed no figure. It was
 shortened to start from 50 uA and run 140 us.
 
-The model's envelope at tt (model bench in the clean-clone CI run of commit 1d5d306) reaches
-50 uA at 43.0 us and 90 % of its 397.3 uA equilibrium at 136.4 us, so it takes 93.4 us from
-50 uA.
+The second attempt finished (``make envelope`` at commit ec71417, envelope_long alone, 53 min of
+CPU). The model's envelope at tt (model bench in the clean-clone CI run of commit 1d5d306)
+reaches 50 uA at 43.0 us and 90 % of its 397.3 uA equilibrium at 136.4 us, so it takes 93.4 us
+from 50 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tt, from 50 uA
+     - transistors, extracted
+     - model
+   * - settled motional current, peak
+     - 389.6 uA
+     - 397.3 uA
+   * - time to 90 % of it
+     - 91.9 us
+     - 93.4 us
+
+The model's start-up time is 1.6 % long and its amplitude 2.0 % high against the transistor
+run with the crystal in place. The dipolar bench put the equilibrium at 396.5 uA. The
+transistor run also includes the power-up of the rail in its first microseconds, which the
+model leaves out.
 
 CI wall time
 ------------
