@@ -556,8 +556,8 @@ The first attempt started from 10 uA and ran 250 us. It did not finish within th
 120 minutes, with CI running on the other cores beside it, and printed no figure. It was
 shortened to start from 50 uA and run 140 us.
 
-The second attempt finished (``make envelope`` at commit ec71417, envelope_long alone, 53 min of
-CPU). The model's envelope at tt (model bench in the clean-clone CI run of commit 1d5d306)
+The second attempt finished (the envelope_long bench of ``make envelope`` at commit ec71417, 61 min of
+wall time on one thread). The model's envelope at tt (model bench in the clean-clone CI run of commit 1d5d306)
 reaches 50 uA at 43.0 us and 90 % of its 397.3 uA equilibrium at 136.4 us, so it takes 93.4 us
 from 50 uA.
 
