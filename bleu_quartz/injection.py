@@ -7,6 +7,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from bleu_quartz import model
 from bleu_quartz.edges import EdgeError, conversion_fit, edges_between, rising_edges
 from bleu_quartz.waveform import WaveformError, fit_sine, read_wrdata, window
 
@@ -155,7 +156,7 @@ def device_noise(vectors, prefix):
 
 def share_dbc(conversion_rad_per_v, density):
     """L(f) of a source of density e (V/rtHz) turned into phase at K (rad/V)."""
-    return 10.0 * math.log10(conversion_rad_per_v**2 * density**2 / 2.0)
+    return float(model.threshold_dbc(conversion_rad_per_v, density))
 
 
 def carrier_share_dbc(density, amplitude):
@@ -164,11 +165,11 @@ def carrier_share_dbc(density, amplitude):
     Half of the noise power beside the carrier is phase noise, and both sidebands of the
     offset carry it, so L = e^2 / A^2.
     """
-    return 10.0 * math.log10(density**2 / amplitude**2)
+    return float(model.additive_dbc(density, amplitude))
 
 
 def power_sum_dbc(shares):
-    return 10.0 * math.log10(sum(10.0 ** (share / 10.0) for share in shares))
+    return float(model.power_sum_dbc(*shares))
 
 
 # RUNS
