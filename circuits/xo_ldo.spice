@@ -75,35 +75,38 @@ XCHOLD tap4 fb cap_cmim w=36.5u l=36.5u                                         
 * outputs are low, so every NMOS is off and every PMOS gate follows VREG, and XRHOLD alone
 * sets fb. On VDD the PMOS halves conducted with gate and well at 0 V and pulled fb
 * between tap3 and tap4.
-XIB0P selb0 sel0 vreg vreg sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; small inverter, drives one gate
+* An inverter's input reaches only VDD, so with a strong PMOS the selected switch opened
+* once VREG rose a threshold above VDD, and the loop then drove VREG higher. The operating
+* point search passes through such rails, and at ss_cold it failed to leave them.
+XIB0P selb0 sel0 vreg vreg sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u         ; weak, so the selected output stays low with VREG far above VDD
 XIB0N selb0 sel0 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; small inverter, drives one gate
 XTG0N tap0 sel0 fb vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; passes 0.6 V with 1.08 V on the gate
 XTG0P tap0 selb0 fb vreg sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u           ; twice the NMOS width for mobility
-XIB1P selb1 sel1 vreg vreg sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; small inverter, drives one gate
+XIB1P selb1 sel1 vreg vreg sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u         ; weak, so the selected output stays low with VREG far above VDD
 XIB1N selb1 sel1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; small inverter, drives one gate
 XTG1N tap1 sel1 fb vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; passes 0.6 V with 1.08 V on the gate
 XTG1P tap1 selb1 fb vreg sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u           ; twice the NMOS width for mobility
-XIB2P selb2 sel2 vreg vreg sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; small inverter, drives one gate
+XIB2P selb2 sel2 vreg vreg sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u         ; weak, so the selected output stays low with VREG far above VDD
 XIB2N selb2 sel2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; small inverter, drives one gate
 XTG2N tap2 sel2 fb vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; passes 0.6 V with 1.08 V on the gate
 XTG2P tap2 selb2 fb vreg sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u           ; twice the NMOS width for mobility
-XIB3P selb3 sel3 vreg vreg sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; small inverter, drives one gate
+XIB3P selb3 sel3 vreg vreg sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u         ; weak, so the selected output stays low with VREG far above VDD
 XIB3N selb3 sel3 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; small inverter, drives one gate
 XTG3N tap3 sel3 fb vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; passes 0.6 V with 1.08 V on the gate
 XTG3P tap3 selb3 fb vreg sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u           ; twice the NMOS width for mobility
-XIB4P selb4 sel4 vreg vreg sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; small inverter, drives one gate
+XIB4P selb4 sel4 vreg vreg sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u         ; weak, so the selected output stays low with VREG far above VDD
 XIB4N selb4 sel4 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; small inverter, drives one gate
 XTG4N tap4 sel4 fb vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; passes 0.6 V with 1.08 V on the gate
 XTG4P tap4 selb4 fb vreg sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u           ; twice the NMOS width for mobility
-XIB5P selb5 sel5 vreg vreg sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; small inverter, drives one gate
+XIB5P selb5 sel5 vreg vreg sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u         ; weak, so the selected output stays low with VREG far above VDD
 XIB5N selb5 sel5 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; small inverter, drives one gate
 XTG5N tap5 sel5 fb vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; passes 0.6 V with 1.08 V on the gate
 XTG5P tap5 selb5 fb vreg sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u           ; twice the NMOS width for mobility
-XIB6P selb6 sel6 vreg vreg sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; small inverter, drives one gate
+XIB6P selb6 sel6 vreg vreg sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u         ; weak, so the selected output stays low with VREG far above VDD
 XIB6N selb6 sel6 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; small inverter, drives one gate
 XTG6N tap6 sel6 fb vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; passes 0.6 V with 1.08 V on the gate
 XTG6P tap6 selb6 fb vreg sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u           ; twice the NMOS width for mobility
-XIB7P selb7 sel7 vreg vreg sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; small inverter, drives one gate
+XIB7P selb7 sel7 vreg vreg sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u         ; weak, so the selected output stays low with VREG far above VDD
 XIB7N selb7 sel7 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; small inverter, drives one gate
 XTG7N tap7 sel7 fb vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; passes 0.6 V with 1.08 V on the gate
 XTG7P tap7 selb7 fb vreg sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u           ; twice the NMOS width for mobility
