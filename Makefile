@@ -5,20 +5,20 @@ SIGNOFF ?= signoff
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-.PHONY: main test rtl layout layout_plots setup signoff crossings limiter_noise envelope flow datasheet clean
+.PHONY: main test rtl layout extracted layout_plots setup signoff crossings limiter_noise envelope flow datasheet clean
 
 # The whole oscillator at tt: power-up, edges and envelope growth.
-main: setup rtl layout
+main: setup rtl layout extracted
 	$(SIGNOFF) sim signoff/xo.toml startup --corner tt --out build/signoff/main
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup rtl layout
+signoff: setup rtl layout extracted
 	$(SIGNOFF) run signoff/xo.toml
 
 # Shortest benches at the crossings of the ranges, outside CI; figures go to doc/records.rst.
-crossings: setup rtl layout
+crossings: setup rtl layout extracted
 	$(SIGNOFF) sim crossings/crossings.toml negres clock ldo_trim ldo_loop startup -j 4 --out build/crossings
 
 # The limiter's share of L(100 kHz) by tone injection, outside CI; figures go to doc/records.rst.
@@ -28,7 +28,7 @@ limiter_noise: setup rtl layout
 
 # Start-up from 50 uA on the transistors at tt against the model's envelope, outside CI; figures
 # go to doc/records.rst.
-envelope: setup rtl layout
+envelope: setup rtl layout extracted
 	$(SIGNOFF) sim records/envelope.toml envelope_long model --corner tt -j 2 --out build/envelope
 
 # The decoder through the OpenROAD flow to its final report, with slack at the slow and fast corners.
@@ -59,6 +59,16 @@ layout: setup $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py layout/kit.py layout/pcells.py
 	$(PYTHON) layout/$*.py $@
+
+# Magic's netlists of the drawn blocks with their fingers merged, which the configurations simulate.
+# The extraction matches the layout against the schematic, so both rebuild it. With the merged
+# netlist named in the configuration, signoff extract writes that one back, so the extraction
+# runs with merged set empty and writes Magic's own netlist to build/magic.
+extracted: layout $(DRAWN:%=build/merged/%.spice)
+
+build/merged/%.spice: build/gds/%.gds circuits/%.spice signoff/%.toml bleu_quartz/merge_fingers.py
+	$(SIGNOFF) extract signoff/$*.toml $* -D merged= --to build/magic
+	$(PYTHON) -m bleu_quartz.merge_fingers build/magic/$*.spice $@
 
 # Pictures of the drawn blocks for doc/, committed.
 layout_plots: layout

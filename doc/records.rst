@@ -415,6 +415,234 @@ on the schematic, with dipolar at 13 to 20 minutes a corner and ldo_loop at 12 t
 run again. ``make crossings`` now simulates the extracted blocks, but its figures above come
 from the schematic.
 
+Merged fingers
+--------------
+
+Magic reports every finger as its own transistor, 13 in the core and 78 in the limiter.
+``make extracted`` merges each group of fingers with the same model, gate, bulk, length, finger
+width and pair of drain and source nets into one instance (``bleu_quartz/merge_fingers.py``),
+which leaves 2 instances in the core and 10 in the limiter, the limiter's eight and its shorted
+dummies in two widths. Every capacitor of Magic's netlist is kept, 268 with 708.7 fF in the core
+and 173 with 325.8 fF in the limiter, and signoff matches both merged netlists to the schematics.
+
+The kit's MOS subcircuits hand a non-zero as, ad, ps and pd to PSP unchanged, as totals over
+the fingers, so the merged instance carries their sums, each finger's drain side added to the
+drain. Only when as is zero does the subcircuit work the junctions out from w and ng, which the
+merge repeats for such a finger. In a bias-point and 40 MHz comparison of the sink and of a
+first-stage pair, the merged instance had the currents and junction capacitance of its fingers,
+but less gate capacitance. The PSP cards set the outer fringe capacitance to cfrw = 2e-16/ng,
+so an instance of ng fingers keeps 1/ng of the 0.2 fF/um of fringe on each side of the gate
+that its fingers carried one by one. The sink loses 22 fF from gate to emitter and 22 fF to
+vss, and each first-stage transistor 15 fF on each side. With every group written as m copies
+of one finger instead (``--copies``), the netlists gave Magic's figures again: -151.03 ohm for
+negres and -152.21 ohm for core_negres at ss_hot, and 2.725 % for ldo_startup_novdd at ss_cold.
+
+Each run below is ``signoff sim CONFIG BENCH --corner C --samples 0 -j 1``, once with the
+configurations before the merged netlists were named (Magic's) and once after, two runs at a
+time with other jobs on the machine. CPU is user and system time from ``/usr/bin/time``. The
+figures left out of the table (edges, rail peaks, and rail errors at the end of startup and
+power_order) moved by under 1 % of their margins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - corner
+     - row
+     - Magic
+     - merged
+     - CPU, Magic
+     - CPU, merged
+   * - core_negres
+     - tt
+     - core_rd_small_signal (ohm)
+     - -243.33
+     - -245.91
+     - 6 s
+     - 6 s
+   * - core_negres
+     - ss_hot
+     - core_rd_small_signal (ohm)
+     - -152.21
+     - -153.08
+     - 5 s
+     - 6 s
+   * - core_step
+     - tt
+     - core_regulator_authority (ohm)
+     - +4.351
+     - +4.353
+     - 69 s
+     - 72 s
+   * - core_step
+     - ff_hot
+     - core_regulator_authority (ohm)
+     - +2.699
+     - +2.671
+     - 83 s
+     - 90 s
+   * - limiter_duty
+     - tt
+     - limiter_duty_cycle (%)
+     - 48.889
+     - 48.907
+     - 73 s
+     - 58 s
+   * - limiter_duty
+     - ff_cold
+     - limiter_duty_cycle (%)
+     - 48.763
+     - 48.831
+     - 74 s
+     - 65 s
+   * - negres
+     - tt
+     - rd_small_signal (ohm)
+     - -240.64
+     - -245.67
+     - 5 s
+     - 6 s
+   * - negres
+     - ss_hot
+     - rd_small_signal (ohm)
+     - -151.03
+     - -152.91
+     - 6 s
+     - 5 s
+   * - clock
+     - tt
+     - rise_time, fall_time (ps)
+     - 102.91, 102.57
+     - 102.81, 102.65
+     - 94 s
+     - 83 s
+   * - clock
+     - tt
+     - duty_cycle (%)
+     - 49.526
+     - 49.508
+     - 94 s
+     - 83 s
+   * - clock
+     - ss_hot
+     - rise_time, fall_time (ps)
+     - 157.73, 160.18
+     - 157.52, 160.21
+     - 91 s
+     - 87 s
+   * - clock
+     - ff_cold
+     - duty_cycle (%)
+     - 49.355
+     - 49.350
+     - 124 s
+     - 99 s
+   * - startup
+     - tt
+     - sustain (%)
+     - 8.075
+     - 8.136
+     - 251 s
+     - 193 s
+   * - startup
+     - tt
+     - ldo_startup_novdd (%)
+     - 0.137
+     - 0.121
+     - 251 s
+     - 193 s
+   * - startup
+     - ss_cold
+     - sustain (%)
+     - 8.903
+     - 9.052
+     - 277 s
+     - 190 s
+   * - startup
+     - ss_cold
+     - ldo_startup_novdd (%)
+     - 2.724
+     - 2.570
+     - 277 s
+     - 190 s
+   * - startup
+     - ss_hot
+     - sustain (%)
+     - 5.221
+     - 5.305
+     - 270 s
+     - 168 s
+   * - startup
+     - ss_hot
+     - ldo_startup_novdd (%)
+     - 2.584
+     - 2.536
+     - 270 s
+     - 168 s
+   * - power_order
+     - tt
+     - power_order_sustain (%)
+     - 8.627
+     - 8.816
+     - 335 s
+     - 227 s
+   * - power_order
+     - ss_cold
+     - power_order_peak (V)
+     - 1.3965
+     - 1.3965
+     - 308 s
+     - 217 s
+   * - power_order
+     - ss_cold
+     - power_order_sustain (%)
+     - 9.483
+     - 9.635
+     - 308 s
+     - 217 s
+   * - ldo_psrr
+     - tt
+     - rail_rejection (dB)
+     - 32.42
+     - 32.28
+     - 6 s
+     - 5 s
+   * - ldo_psrr
+     - ss_hot
+     - rail_rejection (dB)
+     - 27.82
+     - 27.70
+     - 5 s
+     - 5 s
+   * - ldo_trim
+     - tt
+     - ldo_trim (%)
+     - 0.624
+     - 0.624
+     - 30 s
+     - 22 s
+   * - ldo_trim
+     - ss_hot
+     - ldo_trim (%)
+     - 0.852
+     - 0.852
+     - 36 s
+     - 28 s
+
+Only ``ldo_startup_novdd`` moved by more than a tenth of its margin: by 0.154 % at ss_cold,
+56 % of the margin, and by 0.047 % at ss_hot, 11 %, both away from the limit. With the core
+merged and the limiter as copies it read 2.596 % at ss_cold, and with the limiter merged and
+the core as copies 2.699 %. Most of the move is therefore the sink's lost fringe from gate to
+emitter, which passes part of the emitter's 40 MHz swing to the filtered sink gate. The 20 runs
+took 2149 s of CPU on Magic's netlists and 1633 s merged, with the whole-circuit transients
+(startup, power_order) 23 to 38 % shorter. core_step, where the regulator and the limiter's
+schematic dominate, did not get faster.
+
+The planted faults now rebuild the merged netlist with ``make layout extracted``. In a patched
+copy, ``core_shield_on_gdet`` gave -18.29 ohm for core_step at tt (-18.2 ohm on Magic's
+netlist), and ``core_reference_narrow`` gave -99.97 ohm for negres at tt, so both are still
+caught.
+
 Model against the transistors
 -----------------------------
 

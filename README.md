@@ -123,6 +123,8 @@ make test    # the unit tests of the solver, the model, the fits, the edge timin
 
 `make main` exits non-zero when a row that the startup bench prints is missed at tt.
 `make layout` builds the GDS of the drawn blocks into build/gds (no GDS is committed).
+`make extracted` extracts them with Magic and merges each device's parallel fingers into one
+instance (`bleu_quartz/merge_fingers.py`), into build/merged, which the configurations simulate.
 `make signoff` runs `signoff run signoff/xo.toml` over every corner and mismatch sample, and
 CI (`.ci/run`) runs it on every configuration in signoff/. Open items stand in `signoff/pending`, each with its reason. Three longer
 runs stay outside CI, and their figures are in doc/records.rst: `make crossings` runs the
