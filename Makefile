@@ -68,7 +68,7 @@ extracted: layout $(DRAWN:%=build/merged/%.spice)
 
 build/merged/%.spice: build/gds/%.gds circuits/%.spice signoff/%.toml bleu_quartz/merge_fingers.py
 	$(SIGNOFF) extract signoff/$*.toml $* -D merged= --to build/magic
-	$(PYTHON) -m bleu_quartz.merge_fingers build/magic/$*.spice $@
+	$(PYTHON) -m bleu_quartz.merge_fingers --copies build/magic/$*.spice $@
 
 # Pictures of the drawn blocks for doc/, committed.
 layout_plots: layout
