@@ -9,23 +9,24 @@ Xinputs vdd vref trim0 trim1 trim2 chip_inputs
 * REGULATOR AND LOADS, LOOP BROKEN AT FB
 Xregulator vddh vdd vref trim0 trim1 trim2 vreg fb fbin xc loaded_regulator
 Lbreak fb fbside 1e6
-Binject fbin fbside V = v(level)*(sin(2*pi*50k*time) + sin(2*pi*75k*time) + sin(2*pi*100k*time)
-+ + sin(2*pi*150k*time) + sin(2*pi*225k*time) + sin(2*pi*325k*time) + sin(2*pi*475k*time)
-+ + sin(2*pi*700k*time) + sin(2*pi*1050k*time) + sin(2*pi*1575k*time) + sin(2*pi*2350k*time)
-+ + sin(2*pi*3525k*time))
-Vlevel level 0 0
+Binject fbin fbside V = v(level)*(sin(2*pi*400k*time) + sin(2*pi*600k*time) + sin(2*pi*800k*time)
++ + sin(2*pi*1000k*time) + sin(2*pi*1200k*time) + sin(2*pi*1400k*time) + sin(2*pi*1600k*time)
++ + sin(2*pi*2000k*time) + sin(2*pi*2400k*time) + sin(2*pi*2800k*time) + sin(2*pi*3400k*time)
++ + sin(2*pi*4000k*time))
+Vlevel level 0 pwl(0 0 22u 0 22.05u 1.5m)
 Cbreak stimulus fbin 1
 Vstimulus stimulus 0 dc 0 ac 1
 
-* Zero at the operating point, so the .ac sees the full start current. In the
-* transient it holds the core at its equilibrium, as the motional branch would.
-* The 1 us ramp drops the core current far faster than a real start-up does and
-* lifts the rail for a few microseconds, which the window below waits out.
-Bmotional 0 xc I = 450u*min(time/1u, 1)*sin(2*pi*40e6*time)
+* MOTIONAL CURRENT AT THE EQUILIBRIUM
+* The current is zero at the operating point, so the .ac sees the full start current. In the
+* transient the source finds the corner's own equilibrium by 18.6 us and holds it from there.
+Xdrive xc equilibrium_drive
+
+.option klu
 
 .control
 set num_threads=1
-save v(fb) v(fbin)
+save v(fb) v(fbin) v(xdrive.rd1) v(xdrive.rd2) v(xdrive.rd3) v(xdrive.rd4) v(xdrive.rd5) v(xdrive.held) v(xdrive.narrow)
 
 * START LOAD
 op
@@ -63,24 +64,45 @@ end
 let dc_loop_gain_db = db(start_gains[0])
 
 * SETTLED LOAD
-* The break is closed for the transient, and twelve tones from 50 kHz to 3.525 MHz,
-* all on the 25 kHz grid of the window, are injected in series with fbin. The run is
-* repeated without tones and subtracted, because the rail is still settling by about
-* 1 mV in the window. Each tone is read over the last 40 us.
+* The break is closed for the transient. Twelve tones from 400 kHz to 4 MHz, all on the
+* 200 kHz grid of the 5 us window, go in series with fbin once the held level has been read.
+* They are closest where the core's amplitude loop bends the phase, between 1 and 3 MHz. The
+* rail is settled by then, so the window's mean and slope are removed and no run without tones
+* is needed.
 alter Lbreak 1e-12
 alter Cbreak 1e-18
-alter Vlevel 1.5m
-tran 2n 48u 0 2n
+tran 2n 29u 0 2n
+
+* EQUILIBRIUM
+* The hold must lie at or under the equilibrium, so Rd there must not exceed -Rm.
+let last = length(time) - 1
+let rd_level1_ohm = v(xdrive.rd1)[last]
+let rd_level2_ohm = v(xdrive.rd2)[last]
+let rd_level3_ohm = v(xdrive.rd3)[last]
+let im_narrow_ua = v(xdrive.narrow)[last]*1k
+let rd_narrow_ohm = v(xdrive.rd4)[last]
+let im_settled_ua = v(xdrive.held)[last]*1k
+let rd_settled_ohm = v(xdrive.rd5)[last]
+print rd_level1_ohm rd_level2_ohm rd_level3_ohm im_narrow_ua rd_narrow_ohm
+if (rd_level1_ohm ge -25) or (rd_level3_ohm le -25)
+  echo Error: Rd does not cross -Rm between the coarse levels, no settled load
+  quit
+end
+if rd_settled_ohm gt -25
+  echo Error: the held current lies above the equilibrium, no settled load
+  quit
+end
+print im_settled_ua rd_settled_ohm
+
+* TONES
 linearize v(fb) v(fbin)
-let fb_tones = v(fb)
-let in_tones = v(fbin)
-alter Vlevel 0
-tran 2n 48u 0 2n
-linearize v(fb) v(fbin)
-let fb_ac = tran2.fb_tones - v(fb)
-let in_ac = tran2.in_tones - v(fbin)
-let window = time ge 8u
-compose tones values 50k 75k 100k 150k 225k 325k 475k 700k 1050k 1575k 2350k 3525k
+let window = time ge 24u
+let centred = (time - mean(time*window)/mean(window))*window
+let fb_ac = v(fb) - mean(v(fb)*window)/mean(window)
+let in_ac = v(fbin) - mean(v(fbin)*window)/mean(window)
+let fb_ac = fb_ac - centred*mean(fb_ac*centred)/mean(centred*centred)
+let in_ac = in_ac - centred*mean(in_ac*centred)/mean(centred*centred)
+compose tones values 400k 600k 800k 1000k 1200k 1400k 1600k 2000k 2400k 2800k 3400k 4000k
 let count = length(tones)
 let margins = vector(count)
 let gains = vector(count)
@@ -129,7 +151,7 @@ if found
   let phase_margin_deg = min(start_margin_deg, settled_margin_deg)
   print settled_crossover_khz settled_margin_deg phase_margin_deg
 else
-  echo settled load: unity gain lies outside the 50 kHz to 3.525 MHz tones, no margin
+  echo settled load: unity gain lies outside the 400 kHz to 4 MHz tones, no margin
   * An unstable loop at the start load leaves no settled state to read, but the worse
   * of the two margins can then be no better than the start margin, so that is printed.
   if start_margin_deg lt 0
