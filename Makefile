@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-.PHONY: main test rtl layout extracted layout_plots setup signoff crossings limiter_noise envelope flow datasheet clean
+.PHONY: main test rtl layout extracted layout_plots setup signoff crossings limiter_noise envelope psrr_settled flow datasheet clean
 
 # The whole oscillator at tt: power-up, edges and envelope growth.
 main: setup rtl layout extracted
@@ -30,6 +30,11 @@ limiter_noise: setup rtl layout
 # go to doc/records.rst.
 envelope: setup rtl layout extracted
 	$(SIGNOFF) sim records/envelope.toml envelope_long model --corner tt -j 2 --out build/envelope
+
+# The rail rejection at 1 MHz with the core held at its equilibrium, at tt and ss_hot, outside CI;
+# figures go to doc/records.rst.
+psrr_settled: setup rtl layout extracted
+	$(SIGNOFF) sim records/psrr_settled.toml psrr_settled -j 2 --out build/psrr_settled
 
 # The decoder through the OpenROAD flow to its final report, with slack at the slow and fast corners.
 flow:
