@@ -26,14 +26,21 @@ set num_threads=1
 let references = vector(3)*0.03 + 0.57
 let best_codes = vector(3)
 let best_errors = vector(3)
+* CODE SEARCH
+* The rail falls or rises by one tap per code, so the error has one minimum over the codes.
+* The search starts at code 4 and widens the range of codes run, one at a time, until the
+* best code has a worse neighbour on each side or sits at the end of the range.
 let n = 0
 while n lt 3
   let reference_v = references[n]
   alter Vreference dc = reference_v
   let best_codes[n] = -1
   let best_errors[n] = 100
-  let code = 0
-  while code lt 8
+  let code = 4
+  let lowest = 4
+  let highest = 4
+  let searching = 1
+  while searching
     alter Vcode0 dc = code % 2
     alter Vcode1 dc = floor(code/2) % 2
     alter Vcode2 dc = floor(code/4)
@@ -45,7 +52,18 @@ while n lt 3
       let best_codes[n] = code
     end
     destroy
-    let code = code + 1
+    let searching = 0
+    if (best_codes[n] eq lowest) and (lowest gt 0)
+      let lowest = lowest - 1
+      let code = lowest
+      let searching = 1
+    else
+      if (best_codes[n] eq highest) and (highest lt 7)
+        let highest = highest + 1
+        let code = highest
+        let searching = 1
+      end
+    end
   end
   let n = n + 1
 end

@@ -140,12 +140,10 @@ def run(path, frequency, vdd, vddh, out, authority_only=False):
         rows = [(result.im_peak, result.impedance.real, result.impedance.imag) for result in results]
         equilibrium = dipolar.solve(rows, CRYSTAL.rm, CRYSTAL.lm, CRYSTAL.cm)
         power = dipolar.interpolate(rows, [result.power for result in results], equilibrium.im_peak)
-        smallest = min(results, key=lambda result: result.im_peak)
         figures = {
             "im_peak_ua": equilibrium.im_peak * 1e6,
             "pull_ppm": equilibrium.pull_ppm,
             "power_mw": power * 1e3,
-            "rd_small_ohm": smallest.impedance.real,
             "rd_1ma_ohm": authority[0].impedance.real,
             "f_osc_hz": equilibrium.frequency,
         }

@@ -103,11 +103,10 @@ def run_main(capsys, *arguments):
 
 
 def check_known_answer(values):
-    assert set(values) == {"im_peak_ua", "pull_ppm", "power_mw", "rd_small_ohm", "rd_1ma_ohm", "f_osc_hz"}
+    assert set(values) == {"im_peak_ua", "pull_ppm", "power_mw", "rd_1ma_ohm", "f_osc_hz"}
     assert values["im_peak_ua"] == pytest.approx(IM_EQUILIBRIUM * 1e6, rel=1e-3)
     assert values["pull_ppm"] == pytest.approx(PULL_PPM, abs=0.05)
     assert values["power_mw"] == pytest.approx(POWER * 1e3, rel=1e-3)
-    assert values["rd_small_ohm"] == pytest.approx(-75.0, rel=1e-3)
     assert values["rd_1ma_ohm"] == pytest.approx(-50.0, rel=1e-3)
     assert values["f_osc_hz"] == pytest.approx(CRYSTAL.series_resonance * (1 + PULL_PPM * 1e-6), abs=3.0)
 
