@@ -84,6 +84,23 @@ Regulator
   sink's gate gave 32.7 dB but held the pass gate high for 1.5 us at power-up, so the rail took
   7 us to settle. The filter was removed, and the stretch row rail_rejection stays unmet.
 
+- **Settled load read above every equilibrium.** ldo_loop held the core at 450 uA for its
+  settled load, above the 385 to 410 uA where the corners settle, so the core's gain was
+  already cut and the plant was one that no corner runs in. The bench now finds the corner's
+  own equilibrium in the same transient (three coarse levels and two false-position levels of
+  the ``equilibrium_drive`` source), holds the current 2 ohm of Rd under it and injects its
+  tones there. At tt the settled margin rose from 66.5 degrees at 450 uA to 70.2 degrees at
+  392 uA, and at ff_cold from 57.6 to 67.0 degrees, so the start load still sets the row.
+- **Trim search reached the rail only by the transient fallback.** At ss_cold the operating
+  point of ldo_trim converged through ngspice's transient fallback for code 7 (extracted) and
+  codes 5 and 7 (schematic). The tap-select inverters sit on VREG but their inputs reach only
+  VDD, so with a strong PMOS the selected switch opened once VREG rose a threshold above VDD,
+  and the loop then drove the rail higher. Gmin stepping passes through that branch and
+  stalled near 2e-7 S. The inverter PMOS is now 0.5 by 2 um, weak against its NMOS, so the
+  selected output stays below 30 mV with 2.5 V on VREG, and every operating point converges
+  without the fallback at every corner and in the 30 samples at ss_cold. The trim errors did
+  not change.
+
 Regulator loop poles
 --------------------
 
@@ -162,6 +179,15 @@ Layout
   millimetres long. The planted layout fault is therefore a plate: the Metal1 shield under the
   C1 row, strapped to gdet instead of vss, which puts 0.75 pF to vss and 0.19 pF to emit on
   gdet in the extraction and drives Rd at 1 mA to -10.1 ohm at ff_hot and -18.2 ohm at tt.
+
+- **Merged fingers lost their gate fringe.** A first merge wrote each group of Magic's fingers
+  as one instance with ng fingers, as the schematic does. The kit's PSP cards divide the outer
+  fringe capacitance by ng (cfrw = 2e-16/ng for the low-voltage NMOS), so that instance kept
+  only 1/ng of the fringe its fingers carried one by one, 22 fF from gate to emitter and 22 fF
+  to vss on the sink. ldo_startup_novdd then read 2.570 % at ss_cold against 2.724 % on
+  Magic's netlist, a move of 56 % of its margin. Each group is now written as m copies of one
+  finger (``merge_fingers --copies``), which gave 2.725 %. Mismatch is unchanged in kind,
+  because the kit scales its mismatch by the area of w, l and m together.
 
 Model
 -----

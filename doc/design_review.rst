@@ -236,3 +236,88 @@ simulation, and doc/records.rst gives the runs.
      - Not built. It needs a VDDH port on xo_core and xo_limiter and a new compensation, as its
        own reviewed change.
      - listed in signoff/pending
+
+Review of the signed-off macro
+------------------------------
+
+A third review took the macro with every row built and signed off, ran the whole CI on a
+clean clone, read the netlists, benches, model and records, and measured conversions in
+scratch runs. Its findings are V1 to V5 and W1 to W4. The phase-noise findings (V1, V3, V4,
+W2, W3 and W4) need the whole estimate first and are answered by the phase-noise work that
+follows, so their last column names no bench yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - V1
+     - serious
+     - The sink-gate filter (XRF, 200 kohm) passes its own noise to the sink at 100 kHz, which
+       moves Rd and the base phase. 1.53 rad/V through XRF gives -144.1 dBc/Hz alone
+       (schematic, tt), and VREG noise reaches the same node through the VREG-fed references.
+     - The regulator's path is added to the estimate, then the sink gate is quieted at the
+       same 0.6 us.
+     - not yet; ``phase_noise_floor`` stays in signoff/pending
+   * - V2
+     - serious
+     - ldo_loop held the core at 450 uA for its settled load, above every corner's
+       equilibrium, where the core's gain is already cut. Below the equilibrium the settled
+       margin fell (64.5 degrees at 380 uA at tt on the schematic).
+     - The bench finds each corner's own equilibrium in the same transient and holds the
+       motional current 2 ohm of Rd under it (``equilibrium_drive`` in benches/board.inc).
+       It prints the held current and refuses a hold above the equilibrium.
+     - ``ldo_phase_margin``; the held currents against the dipolar equilibria in
+       doc/records.rst
+   * - V3
+     - serious
+     - The slicer folds the noise at 2f0, 3f0 and above onto the offset, about 4.6 times the
+       power at f0 alone (tones at k x 40 MHz + 100 kHz, schematic, tt).
+     - The folded bands are added to the estimate and checked by a seeded transient.
+     - not yet; ``phase_noise_floor`` stays in signoff/pending
+   * - V4
+     - serious
+     - The set amplitude was set aside as a lever on a ground that the records contradict: Rd
+       is flat at the passive floor from 500 uA up, so the set point can rise about 1.4 times
+       before the 1 mA row binds.
+     - Both levers are tried on the whole estimate, and the pending reason is rewritten from
+       what is run.
+     - not yet; ``phase_noise_floor`` stays in signoff/pending
+   * - V5
+     - checked
+     - ldo_psrr linearises at the start load. A tone on VDDH with the core at its equilibrium
+       gave 33.9 dB at tt and 31.4 dB at ss_hot on the schematic, against 32.4 and 27.8 dB by
+       .ac, so the start load was the worse.
+     - None to the bench. ``make psrr_settled`` repeats the tone at the equilibrium on the
+       final regulator.
+     - ``rail_rejection``; the settled figures in doc/records.rst
+   * - W1
+     - serious
+     - CI took 97 minutes and about 470 CPU-minutes on eight cores, and the regulator fault
+       alone reran the twelve-tone ldo_loop at five corners.
+     - The fault moved to the start-load .ac bench ``ldo_block_loop`` (project row
+       ``ldo_start_margin``). The drawn blocks are simulated from Magic's netlists with each
+       device's fingers merged, the transient decks use the KLU solver, and the loop, clock,
+       limiter and dipolar windows are cut to what their records need.
+     - CI wall and CPU time in doc/records.rst
+   * - W2
+     - minor
+     - No figure states the jitter that the PLL receives (1.3 to 1.5 ps rms from 12 kHz to
+       10 MHz before V1 and V3).
+     - The model prints the jitter integrated from 12 kHz to 20 MHz.
+     - not yet
+   * - W3
+     - serious
+     - VREF's noise reaches the edges through VREG and the core's references (1.70 rad/V,
+       schematic, tt), so the bandgap must stay under about 14 nV/rtHz at 100 kHz.
+     - The estimate counts VREF's path and the datasheet gives the VREF noise allowed.
+     - not yet
+   * - W4
+     - serious
+     - The buffer's delay follows VDD by about 1 ps per mV (10 mV at 1 MHz, schematic, tt).
+     - VDD's path in the estimate, and the sensitivity cut with the buffer on VDD.
+     - not yet
