@@ -422,7 +422,8 @@ Magic reports every finger as its own transistor, 13 in the core and 78 in the l
 ``make extracted`` merges each group of fingers with the same model, gate, bulk, length, finger
 width and pair of drain and source nets into one instance (``bleu_quartz/merge_fingers.py``),
 which leaves 2 instances in the core and 10 in the limiter, the limiter's eight and its shorted
-dummies in two widths. Every capacitor of Magic's netlist is kept, 268 with 708.7 fF in the core
+dummies in two widths. The configurations simulate the form with m copies of one finger
+(``--copies``), for the reason below. Every capacitor of Magic's netlist is kept, 268 with 708.7 fF in the core
 and 173 with 325.8 fF in the limiter, and signoff matches both merged netlists to the schematics.
 
 The kit's MOS subcircuits hand a non-zero as, ad, ps and pd to PSP unchanged, as totals over
@@ -437,9 +438,9 @@ vss, and each first-stage transistor 15 fF on each side. With every group writte
 of one finger instead (``--copies``), the netlists gave Magic's figures again: -151.03 ohm for
 negres and -152.21 ohm for core_negres at ss_hot, and 2.725 % for ldo_startup_novdd at ss_cold.
 
-Each run below is ``signoff sim CONFIG BENCH --corner C --samples 0 -j 1``, once with the
-configurations before the merged netlists were named (Magic's) and once after, two runs at a
-time with other jobs on the machine. CPU is user and system time from ``/usr/bin/time``. The
+Each run below is ``signoff sim CONFIG BENCH --corner C --samples 0 -j 1`` at commit 653f52a,
+once on Magic's netlists and once on the first form, one instance with ng fingers a group, two
+runs at a time with other jobs on the machine. CPU is user and system time from ``/usr/bin/time``. The
 figures left out of the table (edges, rail peaks, and rail errors at the end of startup and
 power_order) moved by under 1 % of their margins.
 
@@ -450,9 +451,9 @@ power_order) moved by under 1 % of their margins.
      - corner
      - row
      - Magic
-     - merged
+     - ng instances
      - CPU, Magic
-     - CPU, merged
+     - CPU, ng instances
    * - core_negres
      - tt
      - core_rd_small_signal (ohm)
@@ -630,7 +631,8 @@ power_order) moved by under 1 % of their margins.
      - 28 s
 
 Only ``ldo_startup_novdd`` moved by more than a tenth of its margin: by 0.154 % at ss_cold,
-56 % of the margin, and by 0.047 % at ss_hot, 11 %, both away from the limit. With the core
+56 % of the margin, and by 0.047 % at ss_hot, 11 %, both away from the limit. That form was
+therefore not used. With the core
 merged and the limiter as copies it read 2.596 % at ss_cold, and with the limiter merged and
 the core as copies 2.699 %. Most of the move is therefore the sink's lost fringe from gate to
 emitter, which passes part of the emitter's 40 MHz swing to the filtered sink gate. The 20 runs
@@ -638,10 +640,152 @@ took 2149 s of CPU on Magic's netlists and 1633 s merged, with the whole-circuit
 (startup, power_order) 23 to 38 % shorter. core_step, where the regulator and the limiter's
 schematic dominate, did not get faster.
 
+Written as m copies of one finger, each group keeps the fringe of its fingers, and the kit
+scales an instance's mismatch by the square root of w l m, as it does for the fingers. On that
+form the same benches gave Magic's figures again: -151.03 ohm for negres and -152.21 ohm for
+core_negres at ss_hot, -243.33 ohm for core_negres at tt, 2.725 % for ldo_startup_novdd at
+ss_cold (2.724 % on Magic's), and 48.889 and 48.763 % for limiter_duty at tt and ff_cold,
+equal to Magic's to the last digit (the old limiter deck, commit e789de6). The CPU saving is
+that of the first form.
+
 The planted faults now rebuild the merged netlist with ``make layout extracted``. In a patched
 copy, ``core_shield_on_gdet`` gave -18.29 ohm for core_step at tt (-18.2 ohm on Magic's
 netlist), and ``core_reference_narrow`` gave -99.97 ohm for negres at tt, so both are still
 caught.
+
+Shorter benches
+---------------
+
+Each bench that was made faster ran once in its old form and once in its new form, at tt and
+at the corner where its row has the least margin. The old form is the deck of commit 653f52a
+(``signoff sim`` with a scratch configuration that names it), the new form the deck as
+committed, both on the merged netlists unless the column says Magic's. CPU is user and system
+time from ``/usr/bin/time``, with four to eight jobs on the machine. The changes:
+
+- ldo_loop: the settled load is held at the corner's own equilibrium (see below), and twelve
+  tones from 400 kHz to 4 MHz share one 5 us window, read once with the window's mean and slope
+  removed, in place of twelve tones from 50 kHz in two 48 us runs subtracted.
+- clock and limiter_duty: four cycles from 0.8 us in place of eight from 1.2 us, so 0.975 us in
+  place of 1.5 us. limiter_duty also runs at reltol 1e-3, since it reads only zero crossings.
+- dipolar: the 20 and 200 uA steps are gone, so 300 uA is the first step and carries the
+  regulator out of the operating point. No row read them.
+- ldo_trim: the codes are searched outwards from code 4 until the best has a worse neighbour on
+  each side, 13 operating points in place of 24 at tt.
+- startup and power_order: reltol 1e-3, as in the free-ringing check, in place of 1e-4.
+- Every transient deck uses the KLU solver. The model's check run switches to it after its
+  noise runs, which KLU breaks. ldo_trim keeps Sparse, because four of its operating points
+  at ss_cold fell back to the transient with KLU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, corner
+     - figure
+     - old form
+     - new form
+     - CPU old, new
+   * - ldo_loop, tt
+     - start margin, settled margin (deg), settled crossover
+     - 67.71, 66.55 at 450 uA, 1.313 MHz (Magic's)
+     - 67.71, 71.93 at 390.6 uA, 1.021 MHz
+     - 1252 s (Magic's), 197 s
+   * - ldo_loop, ff_cold
+     - start margin, settled margin (deg), settled crossover
+     - 53.74, 57.63 at 450 uA, 2.118 MHz (Magic's)
+     - 53.74, 65.12 at 396.1 uA, 1.476 MHz
+     - 1516 s (Magic's), 239 s
+   * - clock, tt
+     - rise, fall (ps), duty (%)
+     - 102.91, 102.57, 49.526 (Magic's)
+     - 102.87, 102.88, 49.515
+     - 94 s (Magic's), 33 s
+   * - clock, ss_hot
+     - rise, fall (ps), duty (%)
+     - 157.73, 160.18, 49.454 (Magic's)
+     - 157.69, 159.80, 49.440
+     - 91 s (Magic's), 31 s
+   * - clock, ff_cold
+     - duty (%)
+     - 49.355 (Magic's)
+     - 49.312
+     - 124 s (Magic's), 34 s
+   * - limiter_duty, tt
+     - duty (%)
+     - 48.889
+     - 48.875
+     - 56 s, 23 s
+   * - limiter_duty, ff_cold
+     - duty (%)
+     - 48.763
+     - 48.648
+     - 55 s, 25 s
+   * - dipolar, tt
+     - equilibrium (uA), pulling (ppm), power (mW), Rd at 1 mA (ohm)
+     - 396.50, 132.85, 3.7895, 4.2316
+     - 396.50, 132.85, 3.7895, 4.2315
+     - 707 s, 451 s
+   * - dipolar, ff_hot
+     - equilibrium (uA), pulling (ppm), power (mW), Rd at 1 mA (ohm)
+     - 384.63, 144.24, 4.8306, 2.6579
+     - 384.63, 144.24, 4.8305, 2.6575
+     - 813 s, 403 s
+   * - ldo_trim, tt
+     - error after trim (%), best codes
+     - 0.62428, 6 4 1
+     - 0.62428, 6 4 1
+     - 22 s, 16 s
+   * - ldo_trim, ss_hot
+     - error after trim (%), best codes
+     - 0.85176, 6 4 1
+     - 0.85176, 6 4 1
+     - 30 s, 19 s
+   * - startup, tt
+     - growth (%), rail error at the end and before VDD (%)
+     - 8.185, 0.621, 0.1194
+     - 8.056, 0.621, 0.1199
+     - 171 s, 91 s
+   * - startup, ss_cold
+     - growth (%), rail error before VDD (%), rail peak (V)
+     - 8.880, 2.7412, 1.3164
+     - 8.837, 2.7408, 1.3164
+     - 165 s, 96 s
+   * - power_order, tt
+     - growth (%), rail error (%), rail peak (V)
+     - 8.594, 0.628, 1.2662
+     - 8.604, 0.628, 1.2662
+     - 233 s, 97 s
+   * - power_order, ss_cold
+     - growth (%), rail error (%), rail peak (V)
+     - 9.481, 0.680, 1.3965
+     - 9.422, 0.680, 1.3965
+     - 227 s, 91 s
+   * - model, tt
+     - model_agreement (%), equilibrium (uA), L(100 kHz) (dBc/Hz)
+     - 1.9446, 397.35, -143.39
+     - 1.9446, 397.35, -143.52
+     - 589 s, 456 s
+   * - model, ss_cold
+     - model_agreement (%), equilibrium (uA), L(100 kHz) (dBc/Hz)
+     - 2.8189, 409.71, -144.36
+     - 2.8194, 409.71, -144.35
+     - 685 s, 472 s
+
+The startup and power_order old forms above already ran with KLU, which moves nothing: the
+clock at tt gave 102.96 and 102.86 ps and 49.501 % with KLU against 102.97, 102.86 ps and
+49.500 % with Sparse, for 37 s against 46 s. No figure moved by a tenth of its margin. The
+largest moves against that bound are the limiter's duty at ff_cold (0.115 % of 0.376 %), the
+model's phase noise at tt (0.13 dB, from the limiter tones' fit on the KLU transient; the row
+is a stretch row and open), and the settled margins of ldo_loop, which measure another state
+on purpose. Measured at 450 uA,
+the new tone window gave 67.83 degrees at tt and 58.00 degrees at ff_cold against 66.55 and
+57.63 degrees from the old deck (Magic's netlist), and the row's figure, the start margin at
+ff_cold, did not move. The clock's window comes from the old deck's own waveforms at tt,
+ss_hot and ff_cold: from 0.8 us on the duty over four cycles stayed within 0.05 % of its value
+from 1.2 us, and the edges within 0.3 ps. From 0.6 us it drifted by up to 0.12 %.
+
+A dipolar deck with a 0.5 ns step stopped at ff_cold with 'timestep too small' in the
+detector's npn13G2 at 2.2 us, as the first cut's did, so the 0.25 ns step stays. The clock
+deck at reltol 1e-3 read its edges 9 to 18 ps slow and stays at 1e-4.
 
 Model against the transistors
 -----------------------------
