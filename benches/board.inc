@@ -29,11 +29,12 @@ XCW2 xtal 0 cparasitic c=60f
 * MOTIONAL CURRENT HELD AT THE EQUILIBRIUM
 * From zero at the operating point, the source finds the corner's own equilibrium and holds it
 * from 18.6 us on, as the crystal would. Three coarse levels (mA) bracket the level where Rd
-* reaches the aim, and two false-position steps close in on it. The aim lies 2 ohm below -Rm,
-* and Rd rises by 0.5 to 1.1 ohm/uA there, so the hold sits 2 to 4 uA under the equilibrium
-* and never above it. Every change of level falls on a zero of the 40 MHz carrier, so the
-* current stays continuous. Rd of the hold is read over 20.3 to 22 us.
-.subckt equilibrium_drive xc aim=-27 level1=0.35 level2=0.475 level3=0.6
+* reaches the aim, and two false-position steps close in on it. Where Rd bends over, those
+* steps overshoot towards the equilibrium by up to 2 ohm (1.5 ohm at ff_hot), so the aim lies
+* 5 ohm below -Rm and the hold sits a few uA under the equilibrium. Every change of level
+* falls on a zero of the 40 MHz carrier, so the current stays continuous. Rd of the hold is
+* read over 20.3 to 22 us.
+.subckt equilibrium_drive xc aim=-30 level1=0.35 level2=0.475 level3=0.6
 Vcoarse coarse 0 pwl(0 0 0.5u {level1} 6u {level1} 6.00001u {level2} 10.2u {level2} 10.20001u {level3})
 Bamplitude amplitude 0 V = time < 14.4u ? v(coarse) : (time < 18.6u ? v(narrow) : v(held))
 Bmotional 0 drive I = 1m*v(amplitude)*sin(2*pi*40e6*time)

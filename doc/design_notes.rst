@@ -88,7 +88,7 @@ Regulator
   settled load, above the 385 to 410 uA where the corners settle, so the core's gain was
   already cut and the plant was one that no corner runs in. The bench now finds the corner's
   own equilibrium in the same transient (three coarse levels and two false-position levels of
-  the ``equilibrium_drive`` source), holds the current 2 ohm of Rd under it and injects its
+  the ``equilibrium_drive`` source), holds the current where Rd is 5 ohm under -Rm and injects its
   tones there. At tt the settled margin rose from 66.5 degrees at 450 uA to 70.2 degrees at
   392 uA, and at ff_cold from 57.6 to 67.0 degrees, so the start load still sets the row.
 - **Trim search reached the rail only by the transient fallback.** At ss_cold the operating

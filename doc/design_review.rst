@@ -269,7 +269,7 @@ follows, so their last column names no bench yet.
        equilibrium, where the core's gain is already cut. Below the equilibrium the settled
        margin fell (64.5 degrees at 380 uA at tt on the schematic).
      - The bench finds each corner's own equilibrium in the same transient and holds the
-       motional current 2 ohm of Rd under it (``equilibrium_drive`` in benches/board.inc).
+       motional current where Rd is 5 ohm under -Rm (``equilibrium_drive`` in benches/board.inc).
        It prints the held current and refuses a hold above the equilibrium.
      - ``ldo_phase_margin``; the held currents against the dipolar equilibria in
        doc/records.rst
