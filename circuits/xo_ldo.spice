@@ -1,10 +1,24 @@
 .subckt xo_ldo vddh vdd vss vref vreg fb fbin sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7
 
 * BIAS
-XRBIAS vddh nbias vss rppd w=0.5u l=440u                                                        ; 225 kohm, 10 uA at 3.3 V, no start-up loop to hang
+* The bias resistor is split and its tap held by XCBIAS, so that VDDH ripple above a few
+* hundred kHz no longer reaches the pass-gate sink (XM10) or the tail.
+XRBIAS1 vddh nmid vss rppd w=0.5u l=88u                                                         ; 45 kohm, a fifth of the string, so the kick lifts the bias by a quarter only
+XRBIAS2 nmid nbias vss rppd w=0.5u l=352u                                                       ; 180 kohm, 10 uA at 3.3 V with XRBIAS1, no start-up loop to hang
+XCBIAS nmid vss cap_cmim w=81.65u l=81.65u                                                      ; 10 pF against 36 kohm, pole near 440 kHz
 XMNB nbias nbias vss vss sg13_hv_nmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u             ; reference diode, 10 uA
 XMNP pbias nbias vss vss sg13_hv_nmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u             ; 10 uA into the PMOS reference
 XMPB pbias pbias vddh vddh sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u          ; PMOS reference diode
+
+* BIAS KICK
+* Charged through the string, XCBIAS would hold the bias, and the rail, back by about 1 us
+* after a 1 us VDDH ramp. XMKICK shorts XRBIAS1 while kick trails VDDH by more than a
+* threshold, which only a ramp faster than about 0.3 V/us gives, and lets go about 4 us
+* after it. The bias runs a quarter high until then, which the input pair's headroom
+* allows.
+XRKICK vddh kick vss rppd w=0.5u l=1960u                                                        ; 1 Mohm
+XCKICK kick vss cap_cmim w=44.7u l=44.7u                                                        ; 3 pF, 3 us against XRKICK
+XMKICK nmid kick vddh vddh sg13_hv_pmos w=80u l=1u as=27.2p ad=27.2p ps=160.68u pd=160.68u      ; wide, so it holds nmid at VDDH from about 1.2 V of VDDH
 
 * INPUT PAIR
 XMT tail pbias vddh vddh sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.68u pd=32.68u          ; 16 uA tail sets the gm of the pair

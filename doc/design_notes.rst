@@ -79,10 +79,25 @@ Regulator
   mirror errors divide by the small gm of the input pair. Low-gm/ID mirrors (2/16 and 4/16 um)
   and a 3/24 um input pair bring the worst of 30 samples to 1.56 %.
 - **Code 4 low.** Code 4 sat 0.6 % low until the top resistor of the divider was lengthened.
-- **Rejection traded for start-up.** The 20 uA sink on the pass gate follows VDDH through the
-  bias resistor, which limits the rejection at 1 MHz to about 25 dB. A 1 us RC filter on that
-  sink's gate gave 32.7 dB but held the pass gate high for 1.5 us at power-up, so the rail took
-  7 us to settle. The filter was removed, and the stretch row rail_rejection stays unmet.
+- **Rejection traded for start-up.** The 20 uA sink on the pass gate (XM10) and the tail both
+  take their current from the bias resistor, so VDDH ripple moved the second stage's current and
+  the rejection at 1 MHz was 27.8 dB at ss_hot. With each group of VDDH terminals driven alone
+  (ldo_psrr deck, ss_hot, extracted core and limiter), the ripple reached the rail at 0.092 V/V
+  through XM10 and 0.069 V/V through the tail, nearly in opposite phase and 0.028 V/V together.
+  The second stage and the pass device left 0.012 V/V, the fold mirror 0.006 V/V and the
+  sources of the tail and its reference 0.004 V/V. The core and the limiter add no path of
+  their own, and their conductance on the rail helps: as ideal sinks they would leave 22.5 dB.
+- **Bias filter delayed the rail.** A 1 us RC filter on the sink's gate gave 32.7 dB but held the
+  pass gate high for 1.5 us at power-up. The bias resistor is now split, with 10 pF on its tap,
+  which filters the current of every mirror and adds no resistor in series with their gates.
+  Filtered alone, the bias rose 1 us late after the 1 us VDDH ramp, and the rail peaked at
+  1.59 V with 8.1 % of error before VDD (startup, ss_cold). XMKICK shorts the upper part of the
+  string while an RC copy of VDDH trails the ramp. With an even split the bias ran at twice its
+  value during the kick, the input pair left saturation and the rail stalled near 1.0 V (3.9 %
+  before VDD at ff_hot). A 1:4 split limits the excess to a quarter. The rejection at 1 MHz is
+  now 35.6 dB at ss_hot and 40.3 to 43.6 dB at the other corners. What is left at ss_hot is
+  the pass device's output conductance against the rail. A 120/1.5 um pass device gave 40.2 dB
+  there but moves the loop's poles, and was not kept.
 
 Regulator loop poles
 --------------------

@@ -100,10 +100,11 @@ each case.
      - A PMOS pair with an NMOS mirror load holds the pass gate to VSS, so VDDH ripple is
        amplified (about +18 dB at 1 MHz).
      - The pair folds into a PMOS mirror on VDDH, followed by a PMOS second stage with its
-       Miller capacitor referenced to VDDH. After the loop redesign of T1 the rejection is
-       27.8 dB at ss_hot and 31.9 to 37.2 dB elsewhere, short of 30 dB at ss_hot because the
-       pass gate's sink follows VDDH.
-     - ``rail_rejection`` (stretch), listed in signoff/pending
+       Miller capacitor referenced to VDDH. After the loop redesign of T1 the rejection was
+       27.8 dB at ss_hot, because the pass gate's sink followed VDDH through the bias resistor.
+       The bias current is now filtered (doc/design_notes.rst, Regulator), which gives 35.6 dB
+       at ss_hot.
+     - ``rail_rejection`` (stretch)
    * - S3
      - minor
      - The limiter's bias resistor puts its own noise at 100 kHz on the gate, which moves the
