@@ -14,7 +14,7 @@ Xpins xtal xc crystal_pins
 Imotional 0 xc sin(0 200u 40e6)
 
 * With the motional branch replaced by a source there is no high-Q element, so gear is safe here.
-.option reltol=1e-4 method=gear klu
+.option reltol=1e-4 method=gear
 .control
 set num_threads=1
 save v(clk_out) v(vdd)

@@ -17,7 +17,7 @@ Venv env 0 pwl(0u 0 0.2u 0 0.25u 1m 5u 1m)
 Bmotional 0 drive I = v(env)*sin(2*pi*40e6*time)
 Vmot drive xc 0
 
-.option method=trap reltol=1e-3 klu
+.option method=trap reltol=1e-3
 .control
 set num_threads=1
 set wr_singlescale

@@ -18,7 +18,7 @@ Lm m2 m3 3.17m ic=50u
 Cm m3 0 5f
 
 * Trapezoidal integration keeps the crystal's Q, which gear would damp.
-.option method=trap klu
+.option method=trap
 .control
 set num_threads=1
 set wr_singlescale

@@ -22,8 +22,6 @@ Vstimulus stimulus 0 dc 0 ac 1
 * transient the source finds the corner's own equilibrium by 18.6 us and holds it from there.
 Xdrive xc equilibrium_drive
 
-.option klu
-
 .control
 set num_threads=1
 save v(fb) v(fbin) v(xdrive.rd1) v(xdrive.rd2) v(xdrive.rd3) v(xdrive.rd4) v(xdrive.rd5) v(xdrive.held) v(xdrive.narrow)

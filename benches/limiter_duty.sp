@@ -20,7 +20,7 @@ Imotional 0 xc sin(0 200u 40e6)
 
 * Only the zero crossings of outp - outn are measured, and they moved by under 0.001 % of duty
 * between reltol 1e-4 and 1e-3 (tt, ff_cold), for a third less CPU.
-.option reltol=1e-3 method=gear klu
+.option reltol=1e-3 method=gear
 .control
 set num_threads=1
 save v(xdut.outp) v(xdut.outn)

@@ -24,7 +24,7 @@ Venv env 0 pwl(
 Bbase 0 drive I = v(env)*sin(2*pi*40e6*time)
 Vbase drive xtal 0
 
-.option method=trap reltol=1e-3 klu
+.option method=trap reltol=1e-3
 .control
 set num_threads=1
 set wr_singlescale

@@ -17,9 +17,10 @@ Rm m1 m2 25
 Lm m2 m3 3.17m ic=200u
 Cm m3 0 5f
 
-* Trapezoidal integration keeps the crystal's Q, which gear would damp. reltol is that of the
-* free-ringing check, and against 1e-4 it moved growth by under 0.15 % and the rail by under
-* 0.001 % (tt, ss_cold), for half the CPU.
+* Trapezoidal integration keeps the crystal's Q, which gear would damp. With Sparse at reltol
+* 1e-4 this run stopped at ff_cold with 'timestep too small' in the core npn13G2 at 8 us,
+* while KLU at reltol 1e-3 (that of the free-ringing check) ran every corner. The run starts
+* from uic, so KLU's weaker operating point does not arise.
 .option method=trap reltol=1e-3 klu
 .control
 set num_threads=1

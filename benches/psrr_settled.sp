@@ -11,8 +11,6 @@ Xinputs vdd vref trim0 trim1 trim2 chip_inputs
 Xregulator vddh vdd vref trim0 trim1 trim2 vreg fb fb xc loaded_regulator
 Xdrive xc equilibrium_drive
 
-.option klu
-
 .control
 set num_threads=1
 save v(vreg) v(xdrive.held) v(xdrive.rd5)

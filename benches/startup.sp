@@ -18,10 +18,8 @@ Rm m1 m2 25
 Lm m2 m3 3.17m ic=200u
 Cm m3 0 5f
 
-* Trapezoidal integration keeps the crystal's Q, which gear would damp. reltol is that of the
-* free-ringing check, and against 1e-4 it moved growth by under 0.15 % and the rail by under
-* 0.001 % (tt, ss_cold), for half the CPU.
-.option method=trap reltol=1e-3 klu
+* Trapezoidal integration keeps the crystal's Q, which gear would damp.
+.option method=trap
 .control
 set num_threads=1
 save v(clk_out) v(xdut.vreg) i(vmot) v(vdd)

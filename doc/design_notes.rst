@@ -303,6 +303,13 @@ Simulation
   Nx = 4 in the kit's model), and the detector and its replica carry microamperes. The trim
   search then converged at ss_hot (0.91 % after trim). The extracted core runs with
   self-heating on again (see Layout).
+- **KLU failed operating points.** With the KLU solver in every transient deck the clean-clone
+  CI run failed its operating point through the transient fallback in the clock bench at
+  ss_hot and in three mismatch samples, in core_step at ff_hot and in the model's core run at
+  tt, once the regulator's bias filter was in. Sparse converged in each of them, so only
+  power_order, which starts from uic, keeps KLU. The startup bench at reltol 1e-3 also stopped
+  at ff_cold with 'timestep too small' in the core npn13G2 and stays at 1e-4, while power_order
+  at 1e-4 on Sparse stopped the same way at 8 us and runs at 1e-3 with KLU.
 - **Dipolar run stopped at ff_cold.** With self-heating off the dipolar run still stopped at
   ff_cold with 'timestep too small' in the core npn13G2, somewhere between 0.6 and 13 us,
   whichever of these we tried: trapezoidal at reltol 1e-3 or 1e-4, gmin 1e-10, looser abstol and

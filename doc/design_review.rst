@@ -302,8 +302,8 @@ follows, so their last column names no bench yet.
        alone reran the twelve-tone ldo_loop at five corners.
      - The fault moved to the start-load .ac bench ``ldo_block_loop`` (project row
        ``ldo_start_margin``). The drawn blocks are simulated from Magic's netlists with each
-       device's fingers merged, the transient decks use the KLU solver, and the loop, clock,
-       limiter and dipolar windows are cut to what their records need.
+       device's fingers merged, and the loop, clock, limiter, dipolar and trim runs are cut to
+       what their records need.
      - CI wall and CPU time in doc/records.rst
    * - W2
      - minor

@@ -671,10 +671,19 @@ time from ``/usr/bin/time``, with four to eight jobs on the machine. The changes
   regulator out of the operating point. No row read them.
 - ldo_trim: the codes are searched outwards from code 4 until the best has a worse neighbour on
   each side, 13 operating points in place of 24 at tt.
-- startup and power_order: reltol 1e-3, as in the free-ringing check, in place of 1e-4.
-- Every transient deck uses the KLU solver. The model's check run switches to it after its
-  noise runs, which KLU breaks. ldo_trim keeps Sparse, because four of its operating points
-  at ss_cold fell back to the transient with KLU.
+- power_order: reltol 1e-3, as in the free-ringing check, in place of 1e-4, with the KLU
+  solver.
+
+The new-form column below ran with the KLU solver in every transient deck. The clean-clone CI
+run of commit 228bdbf then failed with it: the operating point failed through the transient
+fallback in the clock bench at ss_hot and in three of its mismatch samples, in core_step at
+ff_hot and in the model's core run at tt, and startup at reltol 1e-3 stopped at ff_cold with
+'timestep too small' in the core npn13G2. Each of those runs passed again on Sparse (startup at
+reltol 1e-4), with the clock's figures within 0.4 ps and 0.01 % of the KLU column, so every
+deck but power_order is back on Sparse, and startup is unchanged. power_order starts from uic,
+needs no operating point, and ran every corner with KLU at reltol 1e-3, while on Sparse at
+reltol 1e-4 it stopped at ff_cold at 8 us. ldo_trim had already shown four transient fallbacks
+at ss_cold with KLU.
 
 .. list-table::
    :header-rows: 1
@@ -739,16 +748,6 @@ time from ``/usr/bin/time``, with four to eight jobs on the machine. The changes
      - 0.85176, 6 4 1
      - 0.85176, 6 4 1
      - 30 s, 19 s
-   * - startup, tt
-     - growth (%), rail error at the end and before VDD (%)
-     - 8.185, 0.621, 0.1194
-     - 8.056, 0.621, 0.1199
-     - 171 s, 91 s
-   * - startup, ss_cold
-     - growth (%), rail error before VDD (%), rail peak (V)
-     - 8.880, 2.7412, 1.3164
-     - 8.837, 2.7408, 1.3164
-     - 165 s, 96 s
    * - power_order, tt
      - growth (%), rail error (%), rail peak (V)
      - 8.594, 0.628, 1.2662
@@ -770,12 +769,12 @@ time from ``/usr/bin/time``, with four to eight jobs on the machine. The changes
      - 2.8194, 409.71, -144.35
      - 685 s, 472 s
 
-The startup and power_order old forms above already ran with KLU, which moves nothing: the
+The power_order old form above already ran with KLU, which by itself moved nothing there: the
 clock at tt gave 102.96 and 102.86 ps and 49.501 % with KLU against 102.97, 102.86 ps and
 49.500 % with Sparse, for 37 s against 46 s. No figure moved by a tenth of its margin. The
 largest moves against that bound are the limiter's duty at ff_cold (0.115 % of 0.376 %), the
-model's phase noise at tt (0.13 dB, from the limiter tones' fit on the KLU transient; the row
-is a stretch row and open), and the settled margins of ldo_loop, which measure another state
+model's phase noise at tt (0.13 dB, from the limiter tones' fit on the KLU transient, which the
+deck no longer uses), and the settled margins of ldo_loop, which measure another state
 on purpose. Measured at 450 uA,
 the new tone window gave 67.83 degrees at tt and 58.00 degrees at ff_cold against 66.55 and
 57.63 degrees from the old deck (Magic's netlist), and the row's figure, the start margin at
@@ -786,6 +785,89 @@ from 1.2 us, and the edges within 0.3 ps. From 0.6 us it drifted by up to 0.12 %
 A dipolar deck with a 0.5 ns step stopped at ff_cold with 'timestep too small' in the
 detector's npn13G2 at 2.2 us, as the first cut's did, so the 0.25 ns step stays. The clock
 deck at reltol 1e-3 read its edges 9 to 18 ps slow and stays at 1e-4.
+
+Regulator loop at the equilibrium
+---------------------------------
+
+ldo_loop now holds the motional current where Rd is 5 ohm under -Rm, which its
+``equilibrium_drive`` finds in the same transient (benches/board.inc), and it refuses a hold
+whose Rd lies above -Rm. The table gives, from the clean-clone CI run below, the held current
+against the dipolar bench's equilibrium in the same run, the Rd read at the hold, and both
+margins.
+
+LOOP_TABLE
+
+The settled margin lies above the start margin wherever the start margin is low, so the row's
+figure is still the start margin at ff_cold. Below the equilibrium the settled phase bends
+between 0.6 and 3 MHz, where the core's amplitude loop answers the rail, and at ff_cold the
+gain stays near one from 1.4 to 2.8 MHz. The tones are therefore closest there.
+
+Rail rejection
+--------------
+
+The pass-gate sink and the OTA tail took their bias straight from a resistor to VDDH, so the
+bias now runs through a 45 kohm and 180 kohm string with 10 pF on its tap and a start-up kick
+(doc/design_notes.rst, Regulator). ``ldo_psrr`` (.ac on VDDH at the start load) gave, on the
+extracted core and limiter (``signoff sim signoff/xo.toml ldo_psrr`` at each corner, commit
+7ef71f0 with the other benches of 653f52a):
+
+.. list-table::
+   :header-rows: 1
+
+   * - rejection at 1 MHz
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - before
+     - 32.4 dB
+     - 31.4 dB
+     - 27.8 dB
+     - 37.3 dB
+     - 34.4 dB
+   * - after
+     - 40.3 dB
+     - 40.4 dB
+     - 35.6 dB
+     - 43.6 dB
+     - 40.7 dB
+
+The worst value over frequency is now 32.6 dB at ss_hot and 37.3 to 37.9 dB elsewhere. What is
+left at ss_hot is the pass device's output conductance against the rail. The 40 dB aimed at is
+reached at every corner but ss_hot.
+
+``make psrr_settled`` (records/psrr_settled.toml, benches/psrr_settled.sp) puts a 10 mV, 1 MHz
+tone on VDDH once the equilibrium drive holds the core, and fits the rail over five periods
+after 2 us of settling (commit 228bdbf, merged netlists):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - held current
+     - settled, tone
+     - start load, .ac
+   * - tt
+     - 386.8 uA
+     - 40.0 dB
+     - 40.3 dB
+   * - ss_hot
+     - 375.3 uA
+     - 39.3 dB
+     - 35.6 dB
+
+The start load is the worse at both corners, so ``rail_rejection`` stays on the .ac bench.
+
+The change to the bias also moved ldo_startup_novdd, which has been met only narrowly since the
+core was extracted. On the extracted core it reads 2.56 % at ss_cold and 2.72 % at ss_hot
+(startup bench, commit 228bdbf), against 2.74 and 2.60 % before. On the schematic, where the
+core's self-heating is off, ss_cold gave 3.05 % before and 2.84 % after (``--schematic``,
+commit 7ef71f0 with the startup deck of 653f52a). So the row now holds without the extracted
+core's self-heating, but by 0.16 % only. The error comes from the core's start sink, whose
+reference hangs on VREG and ramps up about 2.7 us into the run, and every 0.1 us by which the
+rail arrives earlier or later moves it by about 0.5 %. Feeding those references from a current
+that does not follow VREG is the cure, outside the regulator.
 
 Model against the transistors
 -----------------------------

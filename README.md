@@ -28,8 +28,9 @@ Rm = -Rd and Lm w - 1/(Cm w) = -Xd by `bleu_quartz/dipolar.py`.
 
 The core (xo_core) and the limiter (xo_limiter) are drawn and extracted. Every whole-circuit
 figure below comes from `signoff run signoff/xo.toml` with those two blocks simulated from
-their extracted netlists (capacitance only), and the regulator, the buffer and the decoder
-from their schematics ("extracted" in the tables). The corners are tt (27 C, VDD 1.2 V,
+their extracted netlists (capacitance only, each device's fingers merged into one instance of
+m copies), and the regulator, the buffer and the decoder from their schematics ("extracted" in
+the tables). The corners are tt (27 C, VDD 1.2 V,
 VDDH 3.3 V), ss_cold and ss_hot (ss, wcs passives and HBT, 1.08 and 2.97 V, -40 and 85 C),
 and ff_cold and ff_hot (ff, bcs, 1.32 and 3.63 V, -40 and 85 C).
 
@@ -124,14 +125,16 @@ make test    # the unit tests of the solver, the model, the fits, the edge timin
 `make main` exits non-zero when a row that the startup bench prints is missed at tt.
 `make layout` builds the GDS of the drawn blocks into build/gds (no GDS is committed).
 `make extracted` extracts them with Magic and merges each device's parallel fingers into one
-instance (`bleu_quartz/merge_fingers.py`), into build/merged, which the configurations simulate.
+instance of m copies (`bleu_quartz/merge_fingers.py`), into build/merged, which the
+configurations simulate.
 `make signoff` runs `signoff run signoff/xo.toml` over every corner and mismatch sample, and
-CI (`.ci/run`) runs it on every configuration in signoff/. Open items stand in `signoff/pending`, each with its reason. Three longer
-runs stay outside CI, and their figures are in doc/records.rst: `make crossings` runs the
-shortest benches at the crossings of the specification's ranges, `make limiter_noise`
-measures the limiter's share of the phase noise at 100 kHz by tone injection, and
-`make envelope` runs the crystal's start-up from 50 uA on the transistors against the model's
-envelope. `make flow` runs the decoder's OpenROAD flow alone, and `make datasheet` draws the
+CI (`.ci/run`) runs it on every configuration in signoff/. Open items stand in
+`signoff/pending`, each with its reason. Four longer runs stay outside CI, and their figures
+are in doc/records.rst: `make crossings` runs the shortest benches at the crossings of the
+specification's ranges, `make limiter_noise` measures the limiter's share of the phase noise at
+100 kHz by tone injection, `make envelope` runs the crystal's start-up from 50 uA on the
+transistors against the model's envelope, and `make psrr_settled` measures the rail rejection
+at 1 MHz with the core held at its equilibrium. `make flow` runs the decoder's OpenROAD flow alone, and `make datasheet` draws the
 datasheet's plots and tables from a finished sign-off run.
 
 ## Layout of the repository
