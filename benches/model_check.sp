@@ -57,6 +57,9 @@ destroy all
 
 * IMPEDANCE AND EDGES AT THE AMPLITUDE
 * The noise runs come first because save limits every analysis after it.
+* KLU breaks .noise, so only the transient runs on it. It ran every corner here, while in
+* the core's own run its operating point failed at tt.
+option klu
 save v(xc) i(vmot) v(clk_out) v(xtal) v(vdd)
 tran 0.25n 14.2u 0 0.25n
 wrdata model_check.data v(xc) i(vmot) v(clk_out) v(xtal) v(vdd)
