@@ -31,7 +31,7 @@ XCW2 xtal 0 cparasitic c=60f
 * from 18.6 us on, as the crystal would. Three coarse levels (mA) bracket the level where Rd
 * reaches the aim, and two false-position steps close in on it. Where Rd bends over, those
 * steps overshoot towards the equilibrium by up to 2 ohm (1.5 ohm at ff_hot), so the aim lies
-* 5 ohm below -Rm and the hold sits a few uA under the equilibrium. Every change of level
+* 5 ohm below -Rm and the hold sits 2 to 4 % under the equilibrium. Every change of level
 * falls on a zero of the 40 MHz carrier, so the current stays continuous. Rd of the hold is
 * read over 20.3 to 22 us.
 .subckt equilibrium_drive xc aim=-30 level1=0.35 level2=0.475 level3=0.6

@@ -104,8 +104,9 @@ Regulator
   already cut and the plant was one that no corner runs in. The bench now finds the corner's
   own equilibrium in the same transient (three coarse levels and two false-position levels of
   the ``equilibrium_drive`` source), holds the current where Rd is 5 ohm under -Rm and injects its
-  tones there. At tt the settled margin rose from 66.5 degrees at 450 uA to 70.2 degrees at
-  392 uA, and at ff_cold from 57.6 to 67.0 degrees, so the start load still sets the row.
+  tones there. In the CI run of commit 17fcdd9 the settled margin is 63.5 to 71.8 degrees at
+  371.9 to 395.6 uA, against 66.5 degrees at tt and 57.6 degrees at ff_cold at 450 uA in the old
+  deck, so the start load (53.7 degrees at ff_cold) still sets the row.
 - **Trim search reached the rail only by the transient fallback.** At ss_cold the operating
   point of ldo_trim converged through ngspice's transient fallback for code 7 (extracted) and
   codes 5 and 7 (schematic). The tap-select inverters sit on VREG but their inputs reach only

@@ -791,14 +791,59 @@ Regulator loop at the equilibrium
 
 ldo_loop now holds the motional current where Rd is 5 ohm under -Rm, which its
 ``equilibrium_drive`` finds in the same transient (benches/board.inc), and it refuses a hold
-whose Rd lies above -Rm. The table gives, from the clean-clone CI run below, the held current
+whose Rd lies above -Rm. The table gives, from the clean-clone CI run of commit 17fcdd9, the held current
 against the dipolar bench's equilibrium in the same run, the Rd read at the hold, and both
 margins.
 
-LOOP_TABLE
+.. list-table::
+   :header-rows: 1
 
-The settled margin lies above the start margin wherever the start margin is low, so the row's
-figure is still the start margin at ff_cold. Below the equilibrium the settled phase bends
+   * - corner
+     - held current
+     - dipolar equilibrium
+     - Rd at the hold
+     - start margin (deg), crossover
+     - settled margin (deg), crossover
+     - ldo_phase_margin
+   * - tt
+     - 386.8 uA
+     - 396.5 uA
+     - -31.1 ohm
+     - 67.72, 1.702 MHz
+     - 71.37, 1.031 MHz
+     - 67.72 deg
+   * - ss_cold
+     - 395.6 uA
+     - 410.1 uA
+     - -34.5 ohm
+     - 62.37, 1.845 MHz
+     - 66.43, 0.915 MHz
+     - 62.37 deg
+   * - ss_hot
+     - 375.3 uA
+     - 391.1 uA
+     - -30.8 ohm
+     - 80.11, 0.920 MHz
+     - 67.89, 0.694 MHz
+     - 67.89 deg
+   * - ff_cold
+     - 393.9 uA
+     - 405.9 uA
+     - -34.2 ohm
+     - 53.75, 3.025 MHz
+     - 63.54, 1.504 MHz
+     - 53.75 deg
+   * - ff_hot
+     - 371.9 uA
+     - 384.6 uA
+     - -29.2 ohm
+     - 79.67, 1.255 MHz
+     - 71.79, 0.923 MHz
+     - 71.79 deg
+
+Every hold lies 10 to 16 uA (2.5 to 4 %) under the corner's equilibrium. The settled margin
+lies above the start margin wherever the start margin is low, so the row's figure is still the
+start margin at ff_cold, and the settled load sets it only at ss_hot and ff_hot. Below the equilibrium the settled phase bends
 between 0.6 and 3 MHz, where the core's amplitude loop answers the rail, and at ff_cold the
 gain stays near one from 1.4 to 2.8 MHz. The tones are therefore closest there.
 
