@@ -1081,6 +1081,44 @@ model leaves out.
 CI wall time
 ------------
 
+``.ci/run`` on a clean clone with an empty HOME, a copy of the shared folder beside it and eight
+cores, timed by ``/usr/bin/time`` around ``bash .ci/run`` (CPU is user plus system time of the
+script and every child):
+
+.. list-table::
+   :header-rows: 1
+
+   * - commit
+     - wall
+     - CPU
+     - result
+   * - 1d5d306 (before)
+     - 97 min 5 s
+     - about 470 min, from the run folders' time stamps
+     - exit 0, SIGNOFF PASS on all three configurations
+   * - 228bdbf
+     - 19 min 16 s
+     - 122.3 min (7310 s user, 28 s sys)
+     - exit 1: KLU's operating point failed in four clock runs, core_step at ff_hot and the
+       model's core run at tt, and startup stopped at ff_cold (see Shorter benches)
+   * - 17fcdd9
+     - 28 min 17 s
+     - 189.0 min (11305 s user, 33 s sys)
+     - exit 0, SIGNOFF PASS on all three configurations, every planted fault caught
+   * - CI3_COMMIT
+     - CI3_WALL
+     - CI3_CPU
+     - CI3_RESULT
+
+During the run of 17fcdd9 four startup runs of our own shared the machine for its first 3
+minutes. Its CPU is 40.2 % of the run before, against the 40 % (185 minutes) aimed at, and its
+wall time is 29 % of it. The largest parts of the spec check are the model bench (about 8
+minutes a corner), the dipolar bench (about 7.5), ldo_loop (about 3 to 5.5), the 35 clock runs
+(about 40 s each), startup (about 2.8) and power_order (about 1.5).
+
+The run before:
+
+
 ``.ci/run`` on a clean clone of commit 1d5d306, with an empty HOME, a copy of the shared folder
 beside it and eight cores, exited 0 in 97 min 5 s. It now also runs the model bench at five
 corners, the decoder's Icarus benches and OpenROAD flow, and two more planted faults. The
