@@ -1105,14 +1105,17 @@ script and every child):
      - 28 min 17 s
      - 189.0 min (11305 s user, 33 s sys)
      - exit 0, SIGNOFF PASS on all three configurations, every planted fault caught
-   * - CI3_COMMIT
-     - CI3_WALL
-     - CI3_CPU
-     - CI3_RESULT
+   * - c1bb3a0 (docs of bee1f7d on top)
+     - 32 min 32 s
+     - 225.6 min (13489 s user, 47 s sys)
+     - exit 0, SIGNOFF PASS on all three configurations, every planted fault caught
 
 During the run of 17fcdd9 four startup runs of our own shared the machine for its first 3
 minutes. Its CPU is 40.2 % of the run before, against the 40 % (185 minutes) aimed at, and its
-wall time is 29 % of it. The largest parts of the spec check are the model bench (about 8
+wall time is 29 % of it. The last run differs from it only in the model's check run, which moves
+its transient to KLU, and nothing else of ours ran beside it, yet it took 19 % more CPU. The
+same decks thus spread by about a fifth between runs on this machine, and the 185 minutes aimed
+at are not met with margin: the CPU budget is missed in the last run. The largest parts of the spec check are the model bench (about 8
 minutes a corner), the dipolar bench (about 7.5), ldo_loop (about 3 to 5.5), the 35 clock runs
 (about 40 s each), startup (about 2.8) and power_order (about 1.5).
 
