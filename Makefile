@@ -42,8 +42,10 @@ flow:
 
 # Plots and tables of doc/datasheet.rst, from a finished sign-off run.
 DATASHEET_RUN ?= build/signoff/xo
+# DATASHEET_SOURCE names the run that made the folder, for the tables' first line.
+DATASHEET_SOURCE ?=
 datasheet: build/datasheet.stamp
-	$(PYTHON) -m bleu_quartz.datasheet --run $(DATASHEET_RUN) --out doc
+	$(PYTHON) -m bleu_quartz.datasheet --run $(DATASHEET_RUN) --out doc $(if $(DATASHEET_SOURCE),--source "$(DATASHEET_SOURCE)")
 
 build/datasheet.stamp: build/setup.stamp
 	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib

@@ -24,7 +24,10 @@ Bmotional 0 drive I = {motional}*sin(2*pi*40e6*time)
 Vmot drive xc 0
 Iprobe 0 xc dc 0 ac 1
 
-.option method=trap reltol=1e-3
+* reltol 1e-4: the tone conversions are read from clk_out's edges, which at 1e-3 carry the
+* solver's own timing error. There the first pair's conversion read 0.84 rad/V on Sparse and
+* 1.39 on KLU at tt, against 0.71 on either at 1e-4 (doc/records.rst, Shorter benches).
+.option method=trap reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
@@ -57,9 +60,8 @@ destroy all
 
 * IMPEDANCE AND EDGES AT THE AMPLITUDE
 * The noise runs come first because save limits every analysis after it.
-* KLU breaks .noise, so only the transient runs on it. It ran every corner here, while in
-* the core's own run its operating point failed at tt.
-option klu
+* Sparse: at reltol 1e-4 KLU's operating point failed at ff_hot, as it did at tt in the
+* core's own run.
 save v(xc) i(vmot) v(clk_out) v(xtal) v(vdd)
 tran 0.25n 14.2u 0 0.25n
 wrdata model_check.data v(xc) i(vmot) v(clk_out) v(xtal) v(vdd)

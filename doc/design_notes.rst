@@ -307,10 +307,20 @@ Simulation
 - **KLU failed operating points.** With the KLU solver in every transient deck the clean-clone
   CI run failed its operating point through the transient fallback in the clock bench at
   ss_hot and in three mismatch samples, in core_step at ff_hot and in the model's core run at
-  tt, once the regulator's bias filter was in. Sparse converged in each of them, so only
-  power_order, which starts from uic, keeps KLU. The startup bench at reltol 1e-3 also stopped
-  at ff_cold with 'timestep too small' in the core npn13G2 and stays at 1e-4, while power_order
-  at 1e-4 on Sparse stopped the same way at 8 us and runs at 1e-3 with KLU.
+  tt, once the regulator's bias filter was in. Sparse converged in each of them, so KLU is
+  kept only where it needs no operating point of its own or was run at every corner against
+  Sparse with equal figures: power_order and startup, which start from uic, and the dipolar
+  bench. The startup bench at reltol 1e-3 also stopped at ff_cold with 'timestep too small'
+  in the core npn13G2 and stays at 1e-4, while power_order at 1e-4 on Sparse stopped the same
+  way at 8 us and runs at 1e-3 with KLU.
+- **Tone conversions that followed the solver.** The model's check run read its limiter tones
+  from clk_out's edges at reltol 1e-3. Moving its transient to KLU changed the first pair's
+  conversion at tt from 0.84 to 1.39 rad/V and the limiter's share at the offset by 1.3 dB,
+  while the fit's own error stayed near 0.04 rad/V. At reltol 1e-4 the two solvers gave 0.707
+  (KLU) and 0.712 rad/V (Sparse), with a fit error of 0.0025: at 1e-3 the solver's timing error
+  on the edges, not the limiter, set the figure, and the fit's error did not show it. The
+  check run now runs at 1e-4, as the clock bench does for its edges, and on Sparse, since at
+  1e-4 KLU's operating point failed at ff_hot.
 - **Dipolar run stopped at ff_cold.** With self-heating off the dipolar run still stopped at
   ff_cold with 'timestep too small' in the core npn13G2, somewhere between 0.6 and 13 us,
   whichever of these we tried: trapezoidal at reltol 1e-3 or 1e-4, gmin 1e-10, looser abstol and

@@ -786,6 +786,140 @@ A dipolar deck with a 0.5 ns step stopped at ff_cold with 'timestep too small' i
 detector's npn13G2 at 2.2 us, as the first cut's did, so the 0.25 ns step stays. The clock
 deck at reltol 1e-3 read its edges 9 to 18 ps slow and stays at 1e-4.
 
+Two more decks were shortened after the CI run of 17fcdd9, each run standalone in both forms at
+every corner with six to eight jobs on the machine (old figures from that CI run):
+
+- dipolar (commit e221a7d): the 300 and 1000 uA steps keep their 4.2 us holds, the 350, 400 and
+  450 uA steps hold 3 us, the 500 and 600 uA steps, which no row read, are gone, so the
+  transient ends at 17.4 us in place of 29.4 us; it runs on KLU at reltol 1e-3 with the
+  trapezoidal method. Sparse on the new deck gave the same figures at tt (power 3.7897 mW).
+- startup (commit e221a7d): KLU and the trapezoidal method, at reltol 1e-4 as before. It starts
+  from uic, so it needs no operating point, the step at which KLU failed elsewhere.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, corner
+     - figure
+     - old form (CI run of 17fcdd9)
+     - new form
+     - CPU old, new
+   * - dipolar, tt
+     - equilibrium (uA), pulling (ppm), power (mW), Rd at 1 mA (ohm)
+     - 396.50, 132.85, 3.7895, 4.2316
+     - 396.58, 132.85, 3.7896, 4.258
+     - 525 s (standalone, Sparse), 241 to 256 s a corner
+   * - dipolar, ff_hot
+     - same
+     - 384.63, 144.24, 4.8306, 2.6579
+     - 384.73, 144.24, 4.83, 2.6548
+     -
+   * - dipolar, ss_hot
+     - equilibrium (uA), pulling (ppm)
+     - 391.1, 123.16
+     - 391.32, 123.16
+     -
+   * - dipolar, ss_cold
+     - equilibrium (uA), Rd at 1 mA (ohm)
+     - 410.12, (not kept)
+     - 410.04, 3.6395
+     -
+   * - dipolar, ff_cold
+     - Rd at 1 mA (ohm)
+     - 5.1767
+     - 5.1861
+     -
+   * - startup, tt
+     - growth (%), rail error (%), rail peak (V)
+     - 8.035, 0.62075, 1.2170
+     - 8.150, 0.62075, 1.2170
+     - 178 s, 162 s
+   * - startup, ss_cold
+     - growth (%), rail error (%), rail peak (V)
+     - 8.829, 0.66875, 1.2625
+     - 8.915, 0.66817, 1.2625
+     - 155 to 174 s a corner (new)
+   * - startup, ss_hot
+     - growth (%), rail error without VDD (%)
+     - 5.2083, 2.7223
+     - 5.2047, 2.7223
+     -
+   * - startup, ff_hot and ff_cold
+     - growth (%)
+     - 7.170, 10.045
+     - 7.162, 10.096
+     -
+
+The largest moves against a tenth of the row's margin: Rd at 1 mA at tt by 0.026 ohm of 4.23
+(regulator_authority, min 0), the equilibrium at ss_hot by 0.2 uA of 191 uA
+(motional_current), and the growth at tt by 0.115 % of 8.0 % (sustain, min 0). None reaches a
+tenth. The old equilibria at ss_hot and ss_cold are the CI run's figures to 0.1 uA.
+
+Tried and not taken:
+
+- ldo_loop on KLU: 200 s against 284 s at tt, with the row's figure (start margin) equal, but
+  the settled margin at ss_cold came to 69.80 degrees against 66.43 on Sparse, a move of more
+  than a tenth of its margin whose cause was not found (tt 71.24 against 71.37, ff_cold 63.81
+  against 63.54, ss_hot 67.87 against 67.89, ff_hot 71.53 against 71.79), so it stays on
+  Sparse.
+- clock with the trapezoidal method: 47 s against 43 s, rise 103.89 against 102.98 ps at tt.
+- clock with tmax 400 ps or 1 ns: 45 to 54 s, no faster.
+- clock at reltol 1e-3 to 0.78 us, then reltol 1e-4 set by ``option`` and the run resumed: the
+  tighter tolerance did not take effect (rise 111.8 ps at tt against 103.0 ps).
+- the model's core run on KLU: its operating point failed at tt through dynamic gmin, true
+  gmin, source stepping and the transient fallback; on Sparse it passes.
+
+The model's check run went to KLU in commit c1bb3a0, whose old and new figures were not run
+side by side then. The CI run of e221a7d showed that it had moved the model's figures, so they
+were run at the corners below, standalone (``signoff sim signoff/xo.toml model --corner C``,
+four to nine jobs on the machine). First-pair conversion K1 (rad/V), the fit's own error on it,
+and the row's figure L(100 kHz) (dBc/Hz):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Sparse, reltol 1e-3 (17fcdd9)
+     - KLU, reltol 1e-3 (c1bb3a0 to e221a7d)
+     - KLU, reltol 1e-4
+     - Sparse, reltol 1e-4 (new form)
+   * - tt
+     - 0.837 (0.042), -143.46
+     - 1.394 (0.038), -143.23
+     - 0.707 (0.0025), -143.51
+     - 0.712 (0.0025), -143.50
+   * - ss_hot (the row's worst)
+     - 0.404 (0.013), -142.17
+     - 0.574 (0.013), -142.15
+     - 0.415 (0.0008), -142.15
+     - 0.412 (0.0008), -142.15
+   * - ff_hot
+     - 1.019 (0.073), -142.86
+     - 1.427 (0.058), -142.52
+     - operating point failed
+     - 1.513 (0.0031), -142.58
+   * - ff_cold
+     - 1.705 (0.070), -144.68
+     - 1.578 (0.065), -144.7
+     - 1.377 (0.0013), -144.83
+     - 1.371 (0.0012), -144.84
+   * - ss_cold
+     - 0.741 (0.016), -144.3
+     - 1.077 (0.013), -144.2
+     - 0.696 (0.0020), -144.35
+     - 0.711 (0.0019), -144.34
+
+The 17fcdd9 column is that CI run's figures, and the same deck run standalone at tt, ss_hot and
+ff_hot gave them again to the last digit printed; the KLU 1e-3 column is the CI run of
+e221a7d. At reltol 1e-3 the conversion follows the solver by up to 67 % while the fit's error
+stays near 0.04 rad/V: the edges carry the solver's own timing error, which the fit takes for
+signal. At reltol 1e-4 the two solvers agree within 2 % and the fit's error falls about
+twentyfold, so the check run now runs at 1e-4. KLU's operating point failed at ff_hot there,
+so it runs on Sparse. The limiter's share at the offset moves by up to 1.6 dB (ff_hot, -150.95
+to -149.40) and the total by at most 0.28 dB (ff_hot, -142.86 to -142.58); at ss_hot, the row's
+worst corner, by 0.02 dB. The model bench's CPU rose from 455 to 470 s a corner (KLU, 1e-3)
+and 529 to 548 s (Sparse, 1e-3) to 774 to 1033 s (Sparse, 1e-4), with the machine shared.
+
 Regulator loop at the equilibrium
 ---------------------------------
 
@@ -1109,15 +1243,23 @@ script and every child):
      - 32 min 32 s
      - 225.6 min (13489 s user, 47 s sys)
      - exit 0, SIGNOFF PASS on all three configurations, every planted fault caught
+   * - e221a7d
+     - 22 min 34 s
+     - 148.8 min (8878 s user, 53 s sys)
+     - exit 0, SIGNOFF PASS on all three configurations, every planted fault caught
 
 During the run of 17fcdd9 four startup runs of our own shared the machine for its first 3
-minutes. Its CPU is 40.2 % of the run before, against the 40 % (185 minutes) aimed at, and its
-wall time is 29 % of it. The last run differs from it only in the model's check run, which moves
-its transient to KLU, and nothing else of ours ran beside it, yet it took 19 % more CPU. The
-same decks thus spread by about a fifth between runs on this machine, and the 185 minutes aimed
-at are not met with margin: the CPU budget is missed in the last run. The largest parts of the spec check are the model bench (about 8
-minutes a corner), the dipolar bench (about 7.5), ldo_loop (about 3 to 5.5), the 35 clock runs
-(about 40 s each), startup (about 2.8) and power_order (about 1.5).
+minutes. The run of c1bb3a0 differs from it only in the model's check run, which moves its
+transient to KLU, and nothing else of ours ran beside it, yet it took 19 % more CPU: the same
+decks spread by about a fifth between runs on this machine, and that run missed the 185 minutes
+aimed at. Commit e221a7d then shortened the dipolar bench and moved it and startup to KLU (see
+Shorter benches). Its clean-clone run, with nothing else of ours on the machine, took 148.8
+CPU-minutes, 31.7 % of the run before and 36 minutes under the 185 aimed at, so a run a fifth
+slower (179 minutes) would still be within it; its wall time, 22 min 34 s, is 23 % of the run
+before. The largest parts of its spec check, from the run folders' time stamps, are the model
+bench (7.2 to 8.1 minutes a corner, 37.7 in all), ldo_loop (3.4 to 5.7 a corner, 22.3), the 35
+clock runs (35 to 46 s each, 22.8), the dipolar bench (3.4 a corner, 16.9), startup (2.1 to 2.4
+a corner, 11.5), power_order (1.2 to 1.6 a corner, 6.7) and the 35 ldo_trim runs (5.4).
 
 The run before:
 

@@ -222,3 +222,11 @@ def test_netlist_words_by_bench():
     _, logic, _ = datasheet.row_cells({"name": "logic_bench", "max": 0, "corners": ["tt"], "bench": "logic"}, values)
     assert analog == "extracted core and limiter"
     assert logic == "RTL"
+
+
+def test_the_source_of_the_run_goes_into_the_first_line():
+    text = datasheet.model_table({}, Path("build/signoff/xo"), "the CI run of a commit")
+    first = text.splitlines()[0]
+    assert first.endswith("from the run folder build/signoff/xo of the CI run of a commit.")
+    plain = datasheet.model_table({}, Path("build/signoff/xo")).splitlines()[0]
+    assert plain.endswith("from the run folder build/signoff/xo.")
