@@ -920,6 +920,62 @@ to -149.40) and the total by at most 0.28 dB (ff_hot, -142.86 to -142.58); at ss
 worst corner, by 0.02 dB. The model bench's CPU rose from 455 to 470 s a corner (KLU, 1e-3)
 and 529 to 548 s (Sparse, 1e-3) to 774 to 1033 s (Sparse, 1e-4), with the machine shared.
 
+Cheaper forms of the check transient were then run on the deck that the CI run of 42cbf24
+wrote (``ngspice -b`` on a copy of its check.sp, changed only where the column says; seven
+jobs on the machine). CPU is the check run alone; K1 and K2 are the two pairs' conversions
+(rad/V), with the fit's own error on K1:
+
+.. list-table::
+   :header-rows: 1
+
+   * - form
+     - CPU at tt
+     - K1 at tt (error), K2
+     - other corners
+   * - Sparse, trap, 1e-4 (the deck)
+     - 481 s
+     - 0.7115 (0.0025), 1.432
+     - K1 0.4123 ss_hot, 1.513 ff_hot, 1.371 ff_cold, 0.7105 ss_cold
+   * - Sparse, gear, 1e-4
+     - 606 s
+     - 0.6937 (0.0008), 1.435
+     - not run
+   * - Sparse, trap, 1e-4, 0.5 ns step
+     - 434 s
+     - 0.6692 (0.0018), 1.439; Rd -24.67 against -24.51 ohm
+     - not run
+   * - KLU, trap, 1e-4
+     - 343 s
+     - 0.7071 (0.0025), 1.430
+     - operating point failed at ff_hot
+   * - KLU, trap, 2e-4
+     - 284 s
+     - 0.6884 (0.0051), 1.434
+     - K1 0.4198 ss_hot, 1.350 ff_cold, 0.6952 ss_cold; operating point failed at ff_hot
+   * - KLU, trap, 3e-4
+     - 268 s
+     - 0.6983 (0.0040), 1.434
+     - K1 0.4112 ss_hot, 1.494 ff_hot, 1.257 (0.014) ff_cold, 0.7025 ss_cold
+   * - Sparse, trap, 3e-4
+     - 369 s
+     - 0.7017 (0.0044), 1.437
+     - K1 0.4325 ss_hot, 1.573 ff_hot
+   * - Sparse, trap, 1e-3 (17fcdd9)
+     - 263 s
+     - 0.8370 (0.042), 1.421
+     -
+   * - KLU, trap, 1e-3 (c1bb3a0 to e221a7d)
+     - 183 s
+     - 1.3937 (0.038), 1.308
+     -
+
+KLU's operating point fails at ff_hot at 1e-4 and 2e-4 and passes at 3e-4 and 1e-3, so no
+KLU form was taken: a design change could move it either way. At 3e-4 K1 moves by up to 8 %
+(ff_cold, KLU) and 5 % (ss_hot, Sparse) from the deck's figure, and a 0.5 ns step moves Rd and
+K1 at tt. The 1e-3 rows were also read with a cubic crossing through the four samples around
+each edge in place of the straight line: K1 came to 0.899 (Sparse) and 1.345 (KLU), so the error
+at 1e-3 lies in the solution, not in how the edges are read from it.
+
 Regulator loop at the equilibrium
 ---------------------------------
 
@@ -1247,6 +1303,11 @@ script and every child):
      - 22 min 34 s
      - 148.8 min (8878 s user, 53 s sys)
      - exit 0, SIGNOFF PASS on all three configurations, every planted fault caught
+   * - 42cbf24
+     - 31 min 45 s
+     - 195.1 min (11647 s user, 59 s sys)
+     - exit 0, SIGNOFF PASS on all three configurations, every planted fault caught; over the
+       185 minutes aimed at
 
 During the run of 17fcdd9 four startup runs of our own shared the machine for its first 3
 minutes. The run of c1bb3a0 differs from it only in the model's check run, which moves its
@@ -1260,6 +1321,19 @@ before. The largest parts of its spec check, from the run folders' time stamps, 
 bench (7.2 to 8.1 minutes a corner, 37.7 in all), ldo_loop (3.4 to 5.7 a corner, 22.3), the 35
 clock runs (35 to 46 s each, 22.8), the dipolar bench (3.4 a corner, 16.9), startup (2.1 to 2.4
 a corner, 11.5), power_order (1.2 to 1.6 a corner, 6.7) and the 35 ldo_trim runs (5.4).
+
+The run of e221a7d met the CPU aim with a model check run whose tone conversions were wrong
+(see Shorter benches): at reltol 1e-3 they followed the solver. Commit 42cbf24 runs that
+transient at reltol 1e-4 on Sparse, and its clean-clone run, again with nothing else of ours on
+the machine, took 195.1 CPU-minutes and 31 min 45 s: the wall time is within the 45 minutes,
+the CPU is 41.5 % of the run before and misses the 185 minutes by 10. The model bench took
+69.6 minutes against 37.7 (its check run 8.6 to 10.7 minutes a corner, the unchanged core
+run 4.6 to 5.6),
+and every other bench ran 10 to 20 % slower than in the run of e221a7d (dipolar 20.4 minutes
+against 16.9, the clock runs 26.2 against 22.8, ldo_loop 25.0 against 22.3, startup 13.2
+against 11.5), which is the spread between runs noted above. Outside xo.toml, limiter_duty's
+35 runs took 12.4 minutes, core_step 6.8 and the core's planted fault 4.6. The check run's
+cheaper forms were tried and are not taken (see Shorter benches).
 
 The run before:
 

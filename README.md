@@ -27,7 +27,7 @@ Rm = -Rd and Lm w - 1/(Cm w) = -Xd by `bleu_quartz/dipolar.py`.
 ## Results
 
 The core (xo_core) and the limiter (xo_limiter) are drawn and extracted. Every whole-circuit
-figure below comes from `signoff run signoff/xo.toml` (clean-clone CI run of commit 17fcdd9) with those two blocks simulated from
+figure below comes from `signoff run signoff/xo.toml` (clean-clone CI run of commit 42cbf24) with those two blocks simulated from
 their extracted netlists (capacitance only, each device's fingers merged into one instance of
 m copies), and the regulator, the buffer and the decoder from their schematics ("extracted" in
 the tables). The corners are tt (27 C, VDD 1.2 V,
@@ -37,10 +37,10 @@ and ff_cold and ff_hot (ff, bcs, 1.32 and 3.63 V, -40 and 85 C).
 | row | bench | netlist | limit | tt | worst corner |
 |---|---|---|---|---|---|
 | full-swing rising edges in the last 1 us | startup | extracted | 39 to 41 | 40 | 40 at every corner |
-| envelope growth over the last 4 us | startup | extracted | at least 0 % | +8.0 % | +5.2 % (ss_hot) |
+| envelope growth over the last 4 us | startup | extracted | at least 0 % | +8.2 % | +5.2 % (ss_hot) |
 | small-signal Rd at 40 MHz, with C0 | negres | extracted | at most -125 ohm | -241 ohm | -151 ohm (ss_hot) |
 | equilibrium motional current | dipolar | extracted | 200 to 1000 uA | 397 uA | 385 uA (ff_hot) to 410 uA (ss_cold) |
-| Rd at 1 mA of motional current (project row) | dipolar | extracted | at least 0 ohm | +4.2 ohm | +2.7 ohm (ff_hot) |
+| Rd at 1 mA of motional current (project row) | dipolar | extracted | at least 0 ohm | +4.3 ohm | +2.7 ohm (ff_hot) |
 | frequency above fs | dipolar | extracted | within 25 ppm of tt | 132.8 ppm | +11.4 ppm (ff_hot), -9.7 ppm (ss_hot) |
 | power at the equilibrium amplitude | dipolar | extracted | at most 5.5 mW | 3.79 mW | tt only |
 | rise time, 10 to 90 % into 0.5 pF | clock | extracted | at most 200 ps | 103 ps | 158 ps (ss_hot) |
@@ -57,7 +57,7 @@ and ff_cold and ff_hot (ff, bcs, 1.32 and 3.63 V, -40 and 85 C).
 | decoder setup slack, slow and fast corners, 5 % derate | flow | routed | at least 0 ns | | 8.23 ns (slow) |
 | decoder hold slack, slow and fast corners, 5 % derate | flow | routed | at least 0 ns | | 0.29 ns (fast) |
 | decoder route and DRC violations | flow | routed | none | | 0 |
-| transistor Rd at the model's amplitude, against -Rm | model | extracted | within 10 % | 1.9 % | 2.8 % (ss_cold) |
+| transistor Rd at the model's amplitude, against -Rm | model | extracted | within 10 % | 2.0 % | 2.8 % (ss_cold) |
 | phase noise at 100 kHz, Leeson estimate (stretch) | model | model | at most -145 dBc/Hz | -143.5 dBc/Hz | -142.2 dBc/Hz (ss_hot), open |
 | rail error at the end of power-up | startup | extracted | at most 3 % | 0.62 % | 0.67 % (ss_cold) |
 | rail peak during power-up | startup | extracted | at most 1.5 V | 1.22 V | 1.26 V (ss_cold) |
