@@ -1308,6 +1308,11 @@ script and every child):
      - 195.1 min (11647 s user, 59 s sys)
      - exit 0, SIGNOFF PASS on all three configurations, every planted fault caught; over the
        185 minutes aimed at
+   * - b2543a4 (docs and the pending text on 42cbf24)
+     - 32 min 18 s
+     - 199.8 min (11933 s user, 58 s sys)
+     - exit 0, SIGNOFF PASS on all three configurations, every planted fault caught; over the
+       185 minutes aimed at
 
 During the run of 17fcdd9 four startup runs of our own shared the machine for its first 3
 minutes. The run of c1bb3a0 differs from it only in the model's check run, which moves its
@@ -1333,7 +1338,8 @@ and every other bench ran 10 to 20 % slower than in the run of e221a7d (dipolar 
 against 16.9, the clock runs 26.2 against 22.8, ldo_loop 25.0 against 22.3, startup 13.2
 against 11.5), which is the spread between runs noted above. Outside xo.toml, limiter_duty's
 35 runs took 12.4 minutes, core_step 6.8 and the core's planted fault 4.6. The check run's
-cheaper forms were tried and are not taken (see Shorter benches).
+cheaper forms were tried and are not taken (see Shorter benches). The run of b2543a4, which
+changes only documents and the pending text, took 199.8 CPU-minutes and 32 min 18 s.
 
 The run before:
 
