@@ -18,7 +18,7 @@ Imotional 0 xc sin(0 200u 40e6)
 .control
 set num_threads=1
 save v(clk_out) v(vdd)
-tran 50p 0.975u 0 200p
+tran 50p 0.775u 0 200p
 
 * WAVEFORMS FOR THE DATASHEET
 set wr_singlescale
@@ -32,10 +32,11 @@ let high = 0.9*supply
 let mid = 0.5*supply
 
 * START ON A LOW OUTPUT
-* The regulator is still moving the core rail at 0.8 us, but from there on the duty over
-* four cycles stays within 0.05 % of its value at 1.2 us, and the edges within 0.3 ps.
+* The regulator is still moving the core rail at 0.6 us, but the duty over four cycles read
+* from there lies within 0.18 % of the one read from 0.8 us, and the edges within 1.1 ps, at
+* tt, ss_hot and ff_cold and in their 30 mismatch samples (doc/records.rst, Shorter benches).
 let settled = -1
-meas tran settled when v(clk_out)=$&mid fall=1 td=0.8u
+meas tran settled when v(clk_out)=$&mid fall=1 td=0.6u
 let start = settled + 2n
 let cycles = 4
 let bad = (settled le 0)

@@ -24,14 +24,16 @@ Imotional 0 xc sin(0 200u 40e6)
 .control
 set num_threads=1
 save v(xdut.outp) v(xdut.outn)
-tran 50p 0.975u 0 200p
+tran 50p 0.875u 0 200p
 let out = v(xdut.outp) - v(xdut.outn)
 
 * START ON A LOW OUTPUT
-* Each measure is preset to -1 because a failed measure keeps its old value. As on clk_out,
-* the duty over four cycles from 0.8 us on is that of the settled rail.
+* Each measure is preset to -1 because a failed measure keeps its old value. The limiter's
+* coupling settles later than clk_out: read from 0.7 us the duty lies within 0.14 % of the one
+* read from 0.8 us, and from 0.6 us within 0.43 % (tt and ff_cold with their 30 mismatch
+* samples, doc/records.rst, Shorter benches), so it is read from 0.7 us.
 let settled = -1
-meas tran settled when out=0 fall=1 td=0.8u
+meas tran settled when out=0 fall=1 td=0.7u
 let start = settled + 2n
 let cycles = 4
 let bad = (settled le 0)

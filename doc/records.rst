@@ -976,6 +976,74 @@ K1 at tt. The 1e-3 rows were also read with a cubic crossing through the four sa
 each edge in place of the straight line: K1 came to 0.899 (Sparse) and 1.345 (KLU), so the error
 at 1e-3 lies in the solution, not in how the edges are read from it.
 
+After the CI run of b2543a4 the clock and limiter_duty windows were moved earlier once more.
+On the waveforms that the decks wrote (the clock bench's clock.data, and limiter_duty with a
+wrdata line added in a scratch copy), the figures were read again from an earlier start with the
+decks' own measures, written out in Python: from 0.6 us the clock's duty over four cycles moved
+by at most 0.17 % and its edges by at most 1.1 ps against the reading from 0.8 us (tt, ss_hot and
+ff_cold with their 30 mismatch samples each). limiter_duty's output settles later: from 0.6 us
+its duty moved by up to 0.43 % (ff_cold, a mismatch sample), more than a tenth of the
+mismatch row's margin (0.32 %), and from 0.7 us by at most 0.14 %. So clk_out is now read from
+0.6 us and the transient ends at 0.775 us, and limiter_duty is read from 0.7 us and ends at
+0.875 us. Each new deck then ran against the old one (``signoff sim`` at the corner, which also
+runs its 30 mismatch samples there; one configuration at a time, eight jobs, nothing else of
+ours on the machine). CPU is the whole ``signoff sim`` command, 31 runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, corner
+     - figure
+     - old form (0.975 us)
+     - new form
+     - largest move over the 31 runs
+     - CPU old, new
+   * - clock, tt
+     - rise, fall (ps), duty (%)
+     - 102.98, 102.93, 49.517
+     - 102.82, 102.87, 49.423
+     - 0.72 ps, 0.29 ps, 0.15 %
+     - 1506 s, 1057 s
+   * - clock, ss_hot (edges' worst)
+     - rise, fall (ps), duty (%)
+     - 157.70, 160.16, 49.440
+     - 157.01, 160.12, 49.394
+     - 0.97 ps, 0.43 ps, 0.09 %
+     - 1415 s, 1179 s
+   * - clock, ff_cold (duty's worst)
+     - rise, fall (ps), duty (%); worst mismatch duty
+     - 68.13, 71.41, 49.312; 49.066
+     - 68.06, 71.32, 49.235; 49.051
+     - 0.26 ps, 0.21 ps, 0.17 %
+     - 1723 s, 1418 s
+   * - limiter_duty, tt
+     - duty (%); worst mismatch duty
+     - 48.875; 48.674
+     - 48.793; 48.604
+     - 0.12 %
+     - 636 s, 519 s
+   * - limiter_duty, ff_cold (worst)
+     - duty (%); worst mismatch duty
+     - 48.649; 48.224
+     - 48.608; 48.288
+     - 0.14 %
+     - 653 s, 686 s
+
+No figure moved by a tenth of its row's margin (4.0 ps for the fall at ss_hot, 0.41 % for
+the clock's duty, 0.32 % for the limiter's). The clock's CPU fell by 17 to 30 %. limiter_duty's
+fell by 18 % at tt and rose by 5 % at ff_cold, which lies within the spread between runs.
+
+Tried and not taken at the same time: KLU with ``rshunt=1e12`` (a 1 Tohm resistor from every
+node to ground, which draws at most 3.6 pA). Without it KLU's operating point had failed in
+several decks (above). With it the clock's operating point still failed in 8 of the 30
+mismatch samples at ss_hot, at singular PSP noise nodes and the regulator's gate. The model's
+check transient at tt ran in 348 s against 481 s on Sparse and gave the same Rd (-24.514
+against -24.511 ohm), but the first pair's conversion came to 0.666 rad/V against 0.712
+(0.6605+0.0834j against 0.7078+0.0731j), and at ff_hot to 1.443 against 1.512: a move of 5 to
+7 %, far beyond the fit's own error (0.0025). The core run at tt took 228 s against 257 s on
+Sparse. KLU's noise analysis is not supported in ngspice 45, so the check's noise runs would
+have stayed on Sparse in a deck of their own.
+
 Regulator loop at the equilibrium
 ---------------------------------
 
