@@ -25,7 +25,7 @@ NOT_RUN = "not run"
 FIGURE_SIZE = (6.0, 3.5)  # in
 DPI = 100
 CLOCK_PERIODS = 4
-CLOCK_START = 0.8e-6  # s, where the clock bench starts measuring
+CLOCK_START = 0.6e-6  # s, where the clock bench starts measuring
 
 STEP_LINE = re.compile(r"step (\d+): im (\S+) uA rd (\S+) ohm xd (\S+) ohm power (\S+) mW")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")

@@ -1381,6 +1381,11 @@ script and every child):
      - 199.8 min (11933 s user, 58 s sys)
      - exit 0, SIGNOFF PASS on all three configurations, every planted fault caught; over the
        185 minutes aimed at
+   * - 0c7e284
+     - 29 min 6 s
+     - 179.7 min (10725 s user, 55 s sys)
+     - exit 0, SIGNOFF PASS on all three configurations, every planted fault caught; within
+       the 185 minutes and the 45 minutes
 
 During the run of 17fcdd9 four startup runs of our own shared the machine for its first 3
 minutes. The run of c1bb3a0 differs from it only in the model's check run, which moves its
@@ -1408,6 +1413,17 @@ against 11.5), which is the spread between runs noted above. Outside xo.toml, li
 35 runs took 12.4 minutes, core_step 6.8 and the core's planted fault 4.6. The check run's
 cheaper forms were tried and are not taken (see Shorter benches). The run of b2543a4, which
 changes only documents and the pending text, took 199.8 CPU-minutes and 32 min 18 s.
+
+Commit 0c7e284 reads the clock from 0.6 us and limiter_duty from 0.7 us (see Shorter benches)
+and changes nothing else that CI runs. Its clean-clone run, with nothing else of ours on the
+machine, took 179.7 CPU-minutes and 29 min 6 s: 38.2 % of the run of 1d5d306 (about 470
+minutes), 5.3 minutes under the 185 aimed at. From the run folders' time stamps the 35 clock
+runs took 20.6 minutes against 26.2 in the run of 42cbf24, and limiter_duty's 35 runs 10.9
+against 12.4; the model bench took 66.0, ldo_loop 23.4, dipolar 21.1, startup 13.0,
+power_order 6.5, ldo_trim 5.1 and core_step 5.0. The datasheet's tables, made again from this
+run, differ from those of the run of 42cbf24 only in the clock's rows. The margin under
+185 minutes is smaller than the spread between runs noted above (a tenth to a fifth), so a
+slower run of the same commit could miss it.
 
 The run before:
 

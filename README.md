@@ -27,7 +27,7 @@ Rm = -Rd and Lm w - 1/(Cm w) = -Xd by `bleu_quartz/dipolar.py`.
 ## Results
 
 The core (xo_core) and the limiter (xo_limiter) are drawn and extracted. Every whole-circuit
-figure below comes from `signoff run signoff/xo.toml` (clean-clone CI run of commit 42cbf24) with those two blocks simulated from
+figure below comes from `signoff run signoff/xo.toml` (clean-clone CI run of commit 0c7e284) with those two blocks simulated from
 their extracted netlists (capacitance only, each device's fingers merged into one instance of
 m copies), and the regulator, the buffer and the decoder from their schematics ("extracted" in
 the tables). The corners are tt (27 C, VDD 1.2 V,
@@ -43,9 +43,9 @@ and ff_cold and ff_hot (ff, bcs, 1.32 and 3.63 V, -40 and 85 C).
 | Rd at 1 mA of motional current (project row) | dipolar | extracted | at least 0 ohm | +4.3 ohm | +2.7 ohm (ff_hot) |
 | frequency above fs | dipolar | extracted | within 25 ppm of tt | 132.8 ppm | +11.4 ppm (ff_hot), -9.7 ppm (ss_hot) |
 | power at the equilibrium amplitude | dipolar | extracted | at most 5.5 mW | 3.79 mW | tt only |
-| rise time, 10 to 90 % into 0.5 pF | clock | extracted | at most 200 ps | 103 ps | 158 ps (ss_hot) |
+| rise time, 10 to 90 % into 0.5 pF | clock | extracted | at most 200 ps | 103 ps | 157 ps (ss_hot) |
 | fall time, 90 to 10 % into 0.5 pF | clock | extracted | at most 200 ps | 103 ps | 160 ps (ss_hot) |
-| duty cycle | clock | extracted | 45 to 55 % | 49.5 % | 49.3 % (ff_cold), 49.3 to 49.9 % over 30 mismatch samples |
+| duty cycle | clock | extracted | 45 to 55 % | 49.4 % | 49.2 % (ff_cold), 49.2 to 49.8 % over 30 mismatch samples |
 | LDO phase margin, worse of start and settled load | ldo_loop | extracted | at least 50 deg | 67.7 deg | 53.7 deg (ff_cold) |
 | LDO phase margin at the start load (project row) | ldo_block_loop | extracted | at least 50 deg | 67.7 deg | 53.7 deg (ff_cold) |
 | LDO start-load crossover (printed, no row) | ldo_loop | extracted | | 1.70 MHz | 0.92 (ss_hot) to 3.03 MHz (ff_cold) |
@@ -75,7 +75,7 @@ oscillator as schematic around it (`signoff run signoff/xo_core.toml` and
 |---|---|---|---|---|---|---|---|
 | xo_core | 67,954 um2 | small-signal Rd at 40 MHz | core_negres | extracted | at most -125 ohm | -243 ohm | -152 ohm (ss_hot) |
 | xo_core | | Rd at 1 mA (project row) | core_step | extracted | at least 0 ohm | +4.4 ohm | +2.7 ohm (ff_hot) |
-| xo_limiter | 19,119 um2 | duty cycle of outp - outn | limiter_duty | extracted | 45 to 55 % | 48.9 % | 48.8 % (ff_cold), 48.7 to 49.3 % over 30 mismatch samples |
+| xo_limiter | 19,119 um2 | duty cycle of outp - outn | limiter_duty | extracted | 45 to 55 % | 48.8 % | 48.6 % (ff_cold), 48.6 to 49.3 % over 30 mismatch samples |
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gathers the pins, the operating
 conditions, the trim codes, every row at every corner and the plots. Its tables and plots
