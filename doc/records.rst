@@ -1386,6 +1386,11 @@ script and every child):
      - 179.7 min (10725 s user, 55 s sys)
      - exit 0, SIGNOFF PASS on all three configurations, every planted fault caught; within
        the 185 minutes and the 45 minutes
+   * - 520aeb7 (records, datasheet and the datasheet's clock plot on 0c7e284)
+     - 28 min 35 s
+     - 177.1 min (10574 s user, 54 s sys)
+     - exit 0, SIGNOFF PASS on all three configurations, every planted fault caught; within
+       the 185 minutes and the 45 minutes
 
 During the run of 17fcdd9 four startup runs of our own shared the machine for its first 3
 minutes. The run of c1bb3a0 differs from it only in the model's check run, which moves its
@@ -1423,7 +1428,8 @@ against 12.4; the model bench took 66.0, ldo_loop 23.4, dipolar 21.1, startup 13
 power_order 6.5, ldo_trim 5.1 and core_step 5.0. The datasheet's tables, made again from this
 run, differ from those of the run of 42cbf24 only in the clock's rows. The margin under
 185 minutes is smaller than the spread between runs noted above (a tenth to a fifth), so a
-slower run of the same commit could miss it.
+slower run of the same commit could miss it. The run of 520aeb7, which changes only the
+datasheet generator's clock plot and documents, took 177.1 CPU-minutes and 28 min 35 s.
 
 The run before:
 
