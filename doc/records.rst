@@ -980,8 +980,9 @@ After the CI run of b2543a4 the clock and limiter_duty windows were moved earlie
 On the waveforms that the decks wrote (the clock bench's clock.data, and limiter_duty with a
 wrdata line added in a scratch copy), the figures were read again from an earlier start with the
 decks' own measures, written out in Python: from 0.6 us the clock's duty over four cycles moved
-by at most 0.17 % and its edges by at most 1.1 ps against the reading from 0.8 us (tt, ss_hot and
-ff_cold with their 30 mismatch samples each). limiter_duty's output settles later: from 0.6 us
+by at most 0.17 % and its edges by at most 1.1 ps against the reading from 0.8 us (tt and
+ff_cold with their 30 mismatch samples each on Sparse, and ss_hot with the 22 of its samples
+that the KLU run below completed). limiter_duty's output settles later: from 0.6 us
 its duty moved by up to 0.43 % (ff_cold, a mismatch sample), more than a tenth of the
 mismatch row's margin (0.32 %), and from 0.7 us by at most 0.14 %. So clk_out is now read from
 0.6 us and the transient ends at 0.775 us, and limiter_duty is read from 0.7 us and ends at
