@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-.PHONY: main test rtl layout extracted layout_plots setup signoff crossings limiter_noise envelope psrr_settled flow datasheet clean
+.PHONY: main test rtl layout extracted layout_plots setup signoff crossings limiter_noise envelope psrr_settled dip_sweep slow_ramp flow datasheet clean
 
 # The whole oscillator at tt: power-up, edges and envelope growth.
 main: setup rtl layout extracted
@@ -35,6 +35,23 @@ envelope: setup rtl layout extracted
 # figures go to doc/records.rst.
 psrr_settled: setup rtl layout extracted
 	$(SIGNOFF) sim records/psrr_settled.toml psrr_settled -j 2 --out build/psrr_settled
+
+# The core rail through a VDDH dip with the crystal running, at ss_cold and ff_cold, outside CI;
+# figures go to doc/records.rst. The depths run at one length and edge, and the lengths and edges
+# at the worst depth of both corners.
+# A failed run stops none of the three sweeps, but the target still fails.
+DIP_WORST ?= 0.5
+dip_sweep: setup rtl layout extracted
+	status=0; \
+	$(SIGNOFF) sim records/dip.toml dip_sweep --at dip_v=0,0.5,1.0,1.25,1.5,1.75,2.0,2.5 --at dip_length=0.8u --at dip_edge=0.2u -j 4 --out build/dip_sweep/depth || status=1; \
+	$(SIGNOFF) sim records/dip.toml dip_sweep --at dip_v=$(DIP_WORST) --at dip_length=0.2u,3u --at dip_edge=0.2u -j 4 --out build/dip_sweep/length || status=1; \
+	$(SIGNOFF) sim records/dip.toml dip_sweep --at dip_v=$(DIP_WORST) --at dip_length=0.8u --at dip_edge=20n,1u -j 4 --out build/dip_sweep/edge || status=1; \
+	exit $$status
+
+# The core rail while VDDH rises over 100 us, with VDD absent and with VDD first, at ss_cold and
+# ff_cold, outside CI; figures go to doc/records.rst.
+slow_ramp: setup rtl layout extracted
+	$(SIGNOFF) sim records/slow_ramp.toml slow_ramp --at vdd_first=0,1 -j 4 --out build/slow_ramp
 
 # The decoder through the OpenROAD flow to its final report, with slack at the slow and fast corners.
 flow:

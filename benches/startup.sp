@@ -19,10 +19,11 @@ Lm m2 m3 3.17m ic=200u
 Cm m3 0 5f
 
 * Trapezoidal integration keeps the crystal's Q, which gear would damp. The run starts from
-* uic, so KLU solves no operating point here; at reltol 1e-4 it gave Sparse's figures at every
-* corner within 0.13 % of growth and 0.0001 V of the rail, for a tenth less CPU. At reltol
-* 1e-3 it stopped at ff_cold with 'timestep too small'.
-.option method=trap klu
+* uic, so KLU solves no operating point here. At reltol 1e-3 the run stopped at ff_cold with
+* 'timestep too small' in the core npn13G2 until the regulator had its soft start. It now runs
+* every corner and gives the figures of reltol 1e-4 within 0.15 % of growth and 0.0001 V of
+* the rail, for half the CPU (doc/records.rst, VDDH dip and slow ramp).
+.option method=trap reltol=1e-3 klu
 .control
 set num_threads=1
 save v(clk_out) v(xdut.vreg) i(vmot) v(vdd)

@@ -13,7 +13,7 @@ XMPB pbias pbias vddh vddh sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=
 * BIAS KICK
 * Charged through the string, XCBIAS would hold the bias, and the rail, back by about 1 us
 * after a 1 us VDDH ramp. XMKICK shorts XRBIAS1 while kick trails VDDH by more than a
-* threshold, which only a ramp faster than about 0.3 V/us gives, and lets go about 4 us
+* threshold, which only a ramp faster than about 0.3 V/us gives, and lets go about 5 us
 * after it. The bias runs a quarter high until then, which the input pair's headroom
 * allows.
 XRKICK vddh kick vss rppd w=0.5u l=1960u                                                        ; 1 Mohm
@@ -63,6 +63,45 @@ XM18 boostp pbias vddh vddh sg13_hv_pmos w=2.8u l=2u as=0.95p ad=0.95p ps=6.28u 
 XM19 boostp boostp vddh vddh sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u         ; takes only the current above the threshold
 XM20 ota boostp vddh vddh sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u           ; gain of 5
 
+* HOLD BELOW 2.1 V OF VDDH
+* Below about 2 V of VDDH the loop loses the pass gate, which it drives towards vss in dropout,
+* and a fast return of VDDH then met a pass device fully on. While VDDH/3.5 is under vref, hold
+* pulls the gate to VDDH and empties the soft-start capacitor. XMHY shorts XRU3 while held, so
+* hold releases only at 2.25 V. The comparator has no headroom below about 1.5 V, so after a
+* deep dip a fast return would find hold low and ss still charged; XCHK lifts hold on such an
+* edge until the comparator decides.
+XRU1 vddh sense vss rppd w=0.5u l=1860u                                                         ; 950 kohm, with XRU2 and XRU3 draws 2.2 uA
+XRU2 sense ubot vss rppd w=0.5u l=676u                                                          ; 345 kohm
+XRU3 ubot vss vss rppd w=0.5u l=67.5u                                                           ; 34.5 kohm, 150 mV of hysteresis
+XMHY ubot hold vss vss sg13_hv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u             ; low resistance against XRU3
+XMCT ctail pbias vddh vddh sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u           ; 2 uA tail, an eighth of the OTA's
+XMC1 c1 vref ctail ctail sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u             ; reference side
+XMC2 hold sense ctail ctail sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; matches XMC1
+XMC3 c1 c1 vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u                   ; mirror load
+XMC4 hold c1 vss vss sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u                 ; matches XMC3
+XCHK vddh hold cap_cmim w=5.77u l=5.77u                                                         ; 50 fF, 0.15 uA on a 3 V/us ramp, well under the comparator's 2 uA
+XMHN holdb hold vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u              ; inverter, so XMHOFF is firmly off without hold
+XMHP holdb hold vddh vddh sg13_hv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u            ; matches XMHN
+XMHOFF gate holdb vddh vddh sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; outruns the 20 uA of XM10 from 1.3 V of VDDH
+
+* SOFT START
+* Released straight onto vref, the loop slewed the gate down with its OTA saturated and the
+* rail overshot. From the release XCSS charges, and a quarter-size input beside the vref side
+* of each pair takes that side's current while ss is the lower, so the loop and the boost
+* regulate fbin to ss and the rail follows it up. After a fast VDDH edge the kick adds XMSK2's
+* current, so a power-up is not held back. On a slow ramp the release comes at 2.25 V, where the
+* loop is slow, and XMSC alone sets the pace. XMSD1 and XMSD2 stop ss near 1.5 V, where both
+* inputs are off and VDDH's ripple does not reach them.
+XMSC ss pbias vddh vddh sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u              ; 1 uA, about 0.8 V/us
+XMSK2 sk pbias vddh vddh sg13_hv_pmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u           ; 6 uA more while the kick is on, and holds sk at VDDH otherwise
+XMSK1 ss kick sk vddh sg13_hv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u                 ; on while the kick is
+XCSS ss vss cap_cmim w=25.82u l=25.82u                                                          ; 1 pF
+XMSR ss hold vss vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u                 ; empties XCSS in tens of ns
+XMSD1 ss ss sdio vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u                 ; two diodes, 1.4 to 2.2 V
+XMSD2 sdio sdio vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u              ; matches XMSD1
+XMSS d1 ss tail tail sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u                 ; a quarter of XM1, so it lets go of the loop just above vref
+XMBS d1b ss tailb tailb sg13_hv_pmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u              ; a quarter of XMB1, as XMSS
+
 * PASS DEVICE AND OUTPUT CAPACITOR
 XMPASS vreg gate vddh vddh sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u  ; 0.7 V overdrive at 1.4 mA limits loop gain, 1 um for output resistance
 XCOUT vreg vss cap_cmim w=81.65u l=81.65u m=15                                                  ; 150 pF, output pole 1.3 to 3 MHz at the start load
@@ -81,7 +120,7 @@ XRS67 tap6 tap7 vss rppd w=8u l=0.65u                                           
 XRBOT tap7 vss vss rppd w=4u l=21.7u                                                            ; 1.41 kohm
 
 * TAP HOLD WITHOUT VDD
-XRHOLD tap4 fb vss rppd w=0.5u l=1960u                                                          ; 1 Mohm
+XRHOLD tap4 fb vss rppd w=0.5u l=490u                                                           ; 250 kohm, so the hold forgets a rail transient in 0.5 us
 XCHOLD tap4 fb cap_cmim w=36.5u l=36.5u                                                         ; 2 pF keeps the hold path from adding a pole
 
 * TAP SELECT

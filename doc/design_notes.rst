@@ -117,6 +117,54 @@ Regulator
   without the fallback at every corner and in the 30 samples at ss_cold. The trim errors did
   not change.
 
+- **Rail to 1.9 V after a VDDH dip.** In dropout the loop drove the pass gate towards vss, the
+  OTA and the sink lost their headroom, and nothing turned the pass device off before VDDH came
+  back. A dip to 1.25 V for 0.8 us with 0.2 us edges then put 1.89 V on the rail at ss_cold, and
+  a 3 us dip 2.07 V (``make dip_sweep`` on the regulator of commit 3b0e0b3). A comparator on
+  VDDH/3.5 against vref now asserts hold below 2.1 V of VDDH and releases it at 2.25 V. Hold
+  pulls the pass gate to VDDH through XMHOFF and empties the soft-start capacitor. With hold set
+  at 1.75 V a dip to 1.75 V still gave 1.500 V at ss_cold, because the loop has already lost the
+  gate there, so the threshold sits at 2.1 V.
+- **Released straight onto vref, the loop overshot.** With hold acting on the OTA output and
+  the loop given vref at once on release, the OTA slewed the gate down in saturation and the
+  rail reached 1.52 V after a dip to 1.5 V at ss_cold. A soft start was added: XCSS charges
+  from the release, and a quarter-size input beside vref in each pair makes the loop regulate
+  fbin to the lower of ss and vref.
+- **Hold on the OTA output defeated the soft start.** With hold still pulling the OTA output
+  to vss, the OTA first had to climb about 1.2 V through the 9 pF Miller capacitor and the gate
+  then had to fall about 1.5 V before the pass device conducted. By then ss had passed vref and
+  the rail reached 1.52 V again. Hold now acts on the gate alone, and the OTA is free to follow
+  ss from the release.
+- **No operating point with weak pull-ups.** Two kinds of node left gmin and source stepping
+  without a path, so that ldo_psrr at ss_hot and ldo_block_loop at ff_cold and tt fell back to
+  the transient operating point, which left the 1 F break capacitor of ldo_block_loop at 0 V,
+  so fbin was 0 and no crossover was found. The first was a 0.5 uA pull-up on hold together with
+  the hysteresis, the second a node between two PMOS in series that were both off. The pull-up
+  is gone, the inverted hold comes from a CMOS inverter, and the current source of the kick's
+  soft-start path sits on VDDH with its switch below it. Both benches converge directly at every
+  corner.
+- **Soft start against the rail before VDD.** The soft start delays the rail at power-up, and
+  with it the core's start load. With VDD absent, XCHOLD (2 pF) and XRHOLD (1 Mohm) kept a
+  memory of every rail transient for 2 us, so the rail error in the 3.5 to 4 us window of
+  ``ldo_startup_novdd`` rose to 5.2 % at ss_cold. XRHOLD is now 250 kohm. At 100 kohm the error
+  at ss_hot rose again, to 3.2 %. With the new regulator ldo_trim's worst corner moved from 0.85
+  to 0.93 % (ss_hot) and its worst of 30 mismatch samples from 1.04 to 0.99 %. XRHOLD's share
+  of that was not run apart.
+- **Slow ramp overshot on the soft start.** A 3 uA soft start gave the window 2.4 % and 2.7 %
+  at ss_cold and ss_hot, but on a 100 us VDDH ramp the release comes at 2.25 V, where the loop is
+  slow, and the rail reached 1.71 V at ss_cold. A 1 uA soft start gave 1.25 V there and 3.5 %
+  in the window. The soft start now runs at 1 uA, and 6 uA more while the kick is on, which only
+  a fast VDDH edge gives: 1.25 V on the slow ramp and 2.6 % in the window (startup, ss_hot).
+- **Deep dips skipped the hold.** Below about 1.5 V of VDDH the comparator has no headroom, so
+  after a dip to 0.5 V hold never asserted on the fast return, ss was still charged near 0.75 V,
+  and the rail reached 1.40 V at ss_cold. XCHK (50 fF from VDDH to hold) lifts hold on such an
+  edge until the comparator decides. At 0.1 pF it held the release back at power-up and the
+  window's error rose to 3.0 %.
+- **Rejection through the soft-start node.** Charged to VDDH, ss carried VDDH's ripple onto the
+  gates of the soft-start inputs, and the rejection at 1 MHz fell from 35.6 to 34.9 dB at ss_hot
+  with a 2 uA source. Two diode-connected NMOS now stop ss near 1.5 V, well above vref and away
+  from VDDH, and the rejection is 35.57 dB.
+
 Regulator loop poles
 --------------------
 
@@ -312,8 +360,8 @@ Simulation
   in the dipolar bench, whose operating point converged on KLU at every corner and whose KLU
   form gave the figures of the Sparse deck before it at every corner and of Sparse on the same
   deck at tt. The startup bench at reltol 1e-3 also stopped at ff_cold with 'timestep too small'
-  in the core npn13G2 and stays at 1e-4, while power_order at 1e-4 on Sparse stopped the same
-  way at 8 us and runs at 1e-3 with KLU.
+  in the core npn13G2 and stayed at 1e-4 until the regulator had its soft start, while
+  power_order at 1e-4 on Sparse stopped the same way at 8 us and runs at 1e-3 with KLU.
 - **Tone conversions that followed the solver.** The model's check run read its limiter tones
   from clk_out's edges at reltol 1e-3. Moving its transient to KLU changed the first pair's
   conversion at tt from 0.84 to 1.39 rad/V and the limiter's share at the offset by 1.3 dB,

@@ -322,3 +322,53 @@ follows, so their last column names no bench yet.
      - The buffer's delay follows VDD by about 1 ps per mV (10 mV at 1 MHz, schematic, tt).
      - VDD's path in the estimate, and the sensitivity cut with the buffer on VDD.
      - not yet
+
+Review of the bias filter and the kick
+--------------------------------------
+
+A fourth review ran the whole CI on a clean clone after the regulator's bias was filtered
+against VDDH ripple and given a start-up kick, read the changed circuits and benches, and ran
+the cases below on the schematic in scratch copies. It looked for faults at limits and mode
+changes of the regulator. Its findings are X1 to X4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - X1
+     - serious
+     - A VDDH dip with the crystal running, 0.2 us edges and 0.8 us at the dip level, VDD on.
+       A dip to 1.5 V put 1.83 V on the rail at ff_cold and 1.77 V at ss_cold, and a dip to 1.0
+       V 1.60 V at ss_cold. In dropout the pass-gate sink kept the pass device on while the OTA
+       had neither headroom nor bias, and the kick stayed off because its RC node had not
+       fallen far enough.
+     - The pass device is held off whenever the loop cannot steer it, and the rail comes back
+       through a soft start (doc/design_notes.rst, Regulator). Project rows on a dip bench at
+       every corner.
+     - ``dip_peak`` and ``dip_recovery`` on power_order at every corner; ``make dip_sweep``
+       before and after in doc/records.rst
+   * - X2
+     - minor
+     - A 100 us VDDH ramp with VDD absent peaked the rail at 1.316 V at ss_cold.
+     - The fix of X1. The peak recorded at ss_cold and ff_cold with VDD absent and with VDD
+       first.
+     - ``make slow_ramp``, doc/records.rst
+   * - X3
+     - checked
+     - A fast in-range VDDH step fires the kick and bypasses the bias filter. From 2.97 to 3.63 V
+       in 0.5 us and back at ff_hot the rail stayed between 1.196 and 1.224 V.
+     - None.
+     - a run of the dip deck in doc/records.rst
+   * - X4
+     - minor
+     - ``ldo_startup_novdd`` reads the rail from 3.5 to 4 us, while the kick may still hold the
+       bias a quarter high, which a slow ramp never does. The row was met by 0.16 % on the
+       schematic.
+     - Say whether the kick is still on in the window, and read the rail with a slow ramp's
+       bias or record why the two agree.
+     - ``ldo_startup_novdd``; the kick and the slow ramp's rail in doc/records.rst

@@ -1,0 +1,53 @@
+slow_ramp: core rail while VDDH rises over 100 us, with VDD absent or first
+
+.include circuits/xo_top.spice
+.include benches/board.inc
+
+* SUPPLIES
+* vdd_first comes from the run alone, because a default here would override the value that
+* the run is given. With vdd_first=0 VDD stays at 0 V for the whole run.
+Vvdd vdd 0 pwl(0 0 1u {vdd*vdd_first})
+Vvddh vddh 0 pwl(0 0 2u 0 102u {vddh})
+Xinputs vdd vref trim0 trim1 trim2 chip_inputs
+Xdut vddh vdd 0 vref trim0 trim1 trim2 xtal clk_out xo_top
+Cload clk_out 0 0.5p
+Xpins xtal xc crystal_pins
+
+* MOTIONAL BRANCH
+* No initial current, so the crystal stays still and a 5 ns step is enough. A 2 ns step moved
+* the rail peak by under 5 mV (doc/records.rst, VDDH dip and slow ramp).
+Rm xc m2 25
+Lm m2 m3 3.17m
+Cm m3 0 5f
+
+* With VDD first the run stops with 'timestep too small' in the core npn13G2, at 1 to 75 us, at
+* both corners and with either regulator. Sparse, a 1 ns step, gmin 1e-10, reltol 1e-3, gear,
+* the schematic core, VDD on from the operating point and a 1e11 ohm shunt on every node did not
+* help. The shunt, 10 pA at 1 V, stays. It moved the peak with VDD absent by under 1 mV.
+.option method=trap klu rshunt=1e11
+.control
+set num_threads=1
+save v(xdut.vreg) v(vddh)
+tran 5n 107u 0 5n uic
+
+set wr_singlescale
+set wr_vecnames
+wrdata slow_ramp.data v(vddh) v(xdut.vreg)
+
+* PEAK AND END OF THE RAIL
+* Each measure is preset to -1 because a failed measure keeps its old value.
+let last = length(time) - 1
+let finished = time[last] ge 106.99u
+let rail_peak_v = -1
+let rail_end_v = -1
+if finished
+  meas tran rail_peak_v max v(xdut.vreg)
+  meas tran rail_end_v avg v(xdut.vreg) from=105u to=107u
+end
+if finished and (rail_peak_v gt 0) and (rail_end_v gt 0)
+  print rail_peak_v rail_end_v
+else
+  echo "slow_ramp: the run stopped early or a measure failed, so no figures are printed"
+end
+.endc
+.end
