@@ -27,9 +27,10 @@ Vmot drive xc 0
 * The looser tolerance costs little: at tt a fit over the last 40 cycles of the first
 * step moved by 0.2 ohm against reltol=1e-4, for 2.5 times less CPU. With a 0.5 ns step ngspice
 * stopped at ff_cold with 'timestep too small' in the core npn13G2, so the step is 0.25 ns.
-* KLU solved the operating point at all five corners and gave Sparse's figures at tt to the
-* last printed digit, for a quarter less CPU.
-.option method=trap reltol=1e-3 klu
+* KLU gave Sparse's figures at tt to the last printed digit, for a quarter less CPU, until the
+* regulator's hold and soft start came in. Its operating point then failed at ff_hot, while
+* Sparse's converged in gmin stepping, so the deck is back on Sparse.
+.option method=trap reltol=1e-3
 .control
 set num_threads=1
 set wr_singlescale

@@ -356,10 +356,10 @@ Simulation
   CI run failed its operating point through the transient fallback in the clock bench at
   ss_hot and in three mismatch samples, in core_step at ff_hot and in the model's core run at
   tt, once the regulator's bias filter was in. Sparse converged in each of them, so KLU is
-  kept only in power_order and startup, which start from uic and need no operating point, and
-  in the dipolar bench, whose operating point converged on KLU at every corner and whose KLU
-  form gave the figures of the Sparse deck before it at every corner and of Sparse on the same
-  deck at tt. The startup bench at reltol 1e-3 also stopped at ff_cold with 'timestep too small'
+  kept only in power_order and startup, which start from uic and need no operating point. The
+  dipolar bench ran on KLU until the regulator's hold and soft start came in, and then its
+  operating point failed at ff_hot in the clean-clone CI run of commit d051b83, while Sparse's
+  converged, so it is back on Sparse. The startup bench at reltol 1e-3 also stopped at ff_cold with 'timestep too small'
   in the core npn13G2 and stayed at 1e-4 until the regulator had its soft start, while
   power_order at 1e-4 on Sparse stopped the same way at 8 us and runs at 1e-3 with KLU.
 - **Tone conversions that followed the solver.** The model's check run read its limiter tones
