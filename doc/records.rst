@@ -156,6 +156,12 @@ netlist keeps (doc/design_notes.rst, Layout): the schematic with ``selft=1`` in 
 2.96 % at ss_cold (``signoff sim`` with a scratch configuration, startup, ss_cold). The margin
 is small, and feeding the references from VDDH (L7) is still the fix that would widen it.
 
+The regulator's hold and soft start delay the rail at power-up, and with the tap hold at
+1 Mohm the error in the window rose to 5.2 % at ss_cold (``signoff sim``, startup, ss_cold, in a
+scratch copy). With XRHOLD at 250 kohm and the soft start fed by the kick it is 2.35 % at
+ss_cold and 2.62 % at ss_hot (doc/design_notes.rst, Regulator, and VDDH dip and slow ramp
+below).
+
 Limiter noise
 -------------
 
@@ -1337,6 +1343,190 @@ run with the crystal in place. The dipolar bench put the equilibrium at 396.5 uA
 transistor run also includes the power-up of the rail in its first microseconds, which the
 model leaves out.
 
+VDDH dip and slow ramp
+----------------------
+
+``make dip_sweep`` (records/dip.toml, ``benches/dip_sweep.sp`` with the post
+``bleu_quartz/dip_bench.py``) powers the whole circuit up as power_order does, VDD first and
+VDDH from 2 us with the crystal ringing at 200 uA, and dips VDDH at 10 us. The post takes the
+rail's mean over the 0.5 us before the dip, its highest value from the dip on, and the time from
+VDDH back (within 1 % of its level) to the rail's last exit from 3 % of its value before the dip.
+The core and the limiter are extracted and the regulator is the schematic. The deck uses the
+options of power_order with a 0.25 ns step. The regulator before is that of commit 3b0e0b3, run
+in a scratch copy with the same deck, and the regulator after is the one with the hold and the
+soft start (doc/design_notes.rst, Regulator). Each cell gives the highest rail in volts and the
+recovery in microseconds.
+
+Depth, 0.8 us at the dip level with 0.2 us edges:
+
+.. list-table::
+   :header-rows: 1
+
+   * - VDDH at the dip
+     - before, ss_cold
+     - before, ff_cold
+     - after, ss_cold
+     - after, ff_cold
+   * - 0 V
+     - 1.322, 2.11
+     - 1.298, 1.11
+     - 1.218, 2.44
+     - 1.368, 1.24
+   * - 0.5 V
+     - 1.403, 1.94
+     - 1.311, 1.04
+     - 1.218, 2.41
+     - 1.369, 1.24
+   * - 1.0 V
+     - 1.624, 1.31
+     - 1.643, 0.70
+     - 1.219, 2.14
+     - 1.258, 1.19
+   * - 1.25 V
+     - 1.888, 0.58
+     - 1.859, 0.55
+     - 1.218, 2.39
+     - 1.223, 1.36
+   * - 1.5 V
+     - 1.764, 0.60
+     - 1.826, 0.60
+     - 1.218, 2.49
+     - 1.227, 1.39
+   * - 1.75 V
+     - 1.494, 0.53
+     - 1.325, 0.15
+     - 1.218, 2.44
+     - 1.230, 1.39
+   * - 2.0 V
+     - 1.235, 0
+     - 1.241, 0
+     - 1.218, 2.17
+     - 1.233, 1.27
+   * - 2.5 V
+     - 1.222, 0
+     - 1.227, 0
+     - 1.222, 0
+     - 1.227, 0
+
+Before, the worst depth was 1.25 V at both corners. After, it is 0.5 V at ff_cold, where the
+rail peaks 0.16 V over its level, and power_order in CI dips to 0.5 V. At ss_cold the rail after
+never rises above its ripple before the dip (1.208 V mean, 1.218 V at the top of the 40 MHz
+ripple). From 2.0 V down the rail after collapses during the dip, because the pass device is
+held off, and it is back within 3 % 1.2 to 2.5 us after VDDH.
+
+Length and edge at the worst depth, 1.25 V before and 0.5 V after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - dip
+     - before, ss_cold
+     - before, ff_cold
+     - after, ss_cold
+     - after, ff_cold
+   * - 0.2 us long, 0.2 us edges
+     - 1.523, 0.50
+     - 1.537, 0.28
+     - 1.218, 2.04
+     - 1.252, 1.30
+   * - 3 us long, 0.2 us edges
+     - 2.067, 0.70
+     - 1.976, 0.53
+     - 1.495, 2.57
+     - 1.413, 1.39
+   * - 0.8 us long, 20 ns edges
+     - 1.822, 0.68
+     - 1.831, 0.58
+     - 1.218, 2.45
+     - 1.315, 1.22
+   * - 0.8 us long, 1 us edges
+     - 1.696, 0.12
+     - 1.546, 0.29
+     - 1.288, 2.47
+     - 1.314, 1.17
+
+The longest dip is the worst after. After 3 us at 0.5 V the kick is on at the release, so the
+soft start runs at its fast rate and the rail reaches 1.495 V at ss_cold, 5 mV under the limit.
+CI dips for 0.8 us, so this case is not in CI. A 4 uA fast rate in place of 6 uA gave 1.484 V
+there and 2.70 % in the window of ``ldo_startup_novdd`` at ss_hot, and was not kept.
+
+A fast step within the supply range, VDDH from 3.63 to 2.97 V and back in 0.5 us with 3 us at
+2.97 V (``signoff sim records/dip.toml dip_sweep --corner ff_cold --at dip_v=2.97 --at
+dip_length=3u --at dip_edge=0.5u``), fires the kick on the way up. The rail stayed between
+1.191 and 1.223 V from 10 us on, read from the run's waveform file, and the hold did not assert.
+
+``make slow_ramp`` (records/slow_ramp.toml, ``benches/slow_ramp.sp``) ramps VDDH from 0 to its
+corner value between 2 and 102 us, with VDD absent or on from the start, the crystal still. The
+extracted core and limiter run with a 5 ns step and a 1e11 ohm shunt on every node (see the
+deck). Highest rail and the rail at the end, in volts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - before
+     - after
+   * - ss_cold, VDD absent
+     - 1.315, 1.206
+     - 1.241, 1.206
+   * - ss_cold, VDD first
+     - stopped at 73 us
+     - stopped at 68 us
+   * - ff_cold, VDD absent
+     - 1.291, 1.206
+     - 1.288, 1.207
+   * - ff_cold, VDD first
+     - stopped at 7.7 us
+     - stopped at 5.4 us
+
+With VDD first every run stopped with 'timestep too small' in the core npn13G2, with either
+regulator, and the options tried are listed in the deck. The slow ramp with VDD first therefore
+has no figure, and ``make slow_ramp`` fails. With VDD absent the peak at ss_cold fell from
+1.315 to 1.241 V. A 3 uA soft start without the kick's path had given 1.711 V there, because the
+release comes at 2.25 V, where the loop is slow (doc/design_notes.rst, Regulator).
+
+The kick and ``ldo_startup_novdd``. The startup deck, with the kick's nodes saved, was run at
+ss_cold and ff_hot (``signoff sim signoff/xo.toml startup`` in a scratch copy, reltol 1e-4). In
+the row's window, 3.5 to 4 us, VDDH stands 5.2 mV (ss_cold) and 10.8 mV (ff_hot) above the tap
+that XMKICK shorts to it, against 0.41 and 0.55 V at 9 to 9.5 us, and kick trails VDDH by 1.23
+and 1.05 V at 3.75 us. The kick is on throughout the window, and the bias runs a quarter high.
+It lets go at 5.9 and 5.7 us (the tap 0.2 V under VDDH). A slow ramp never fires the kick, and its settled rail with VDD absent (the end of the slow ramp above, 1.2061 V at
+ss_cold) is within 0.51 % of 1.2 V. The two readings do not agree: the window still holds
+the rail's recovery from the core's start load, which the tap hold (XCHOLD and XRHOLD) carries
+for about 0.5 us and the loop follows with its velocity error. The row reads the window, which
+is the larger error of the two, so it stays on the startup bench.
+
+The dip bench's numerics. With the regulator before, every run of the dip deck at ff_cold with
+the 0.5 ns step of power_order stopped with 'timestep too small' in the core npn13G2, between
+3.3 and 16 us, on KLU at reltol 1e-3 with trtol 7 or 1, with gmin 1e-10, with itl4 100, and on
+Sparse with trtol 1. One of them reported NaN at the thermal node's temperature limiting. With
+the 0.25 ns step all eight depths ran. With an earlier form of the regulator after (a 3 uA soft
+start without the kick's path), power_order with a dip to 1.5 V ran every corner with the 0.5 ns
+step and gave the figures of trtol 1 and of the 0.25 ns step within 0.01 V and 0.02 us. With
+the final form the 0.5 ns step stopped at ff_cold at 2.7 us, so power_order runs with the
+0.25 ns step, as the dipolar bench does.
+
+The CPU of the two benches, from ``/usr/bin/time`` around ``signoff sim signoff/xo.toml BENCH``
+at five corners, five jobs at once, with other runs of ours on the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - before
+     - after
+   * - power_order
+     - 6.5 min (10 us and a 0.5 ns step, CI run of 0c7e284)
+     - 15.3 min (16.7 us and a 0.25 ns step)
+   * - startup
+     - 12.1 min (reltol 1e-4)
+     - 6.1 min (reltol 1e-3)
+
+The startup column before ran on the 3 uA form of the regulator, where reltol 1e-3 took 5.9 min
+and gave the figures of 1e-4 within 0.0001 V of the rail and 0.15 % of growth at every corner.
+Before the soft start, reltol 1e-3 stopped at ff_cold. Startup now runs at 1e-3, which pays for
+about two thirds of the dip.
+
 CI wall time
 ------------
 
@@ -1392,6 +1582,16 @@ script and every child):
      - 177.1 min (10574 s user, 54 s sys)
      - exit 0, SIGNOFF PASS on all three configurations, every planted fault caught; within
        the 185 minutes and the 45 minutes
+   * - d051b83
+     - 26 min 35 s
+     - 161.6 min (9653 s user, 45 s sys)
+     - exit 1: the dipolar bench's operating point failed at ff_hot on KLU, so four rows and
+       both frequency goals had no figure there; every other row met, every planted fault caught
+   * - 00ffd43
+     - 26 min 37 s
+     - 165.1 min (9861 s user, 43 s sys)
+     - exit 0, SIGNOFF PASS on all three configurations, every planted fault caught; within
+       the 185 minutes and the 45 minutes
 
 During the run of 17fcdd9 four startup runs of our own shared the machine for its first 3
 minutes. The run of c1bb3a0 differs from it only in the model's check run, which moves its
@@ -1431,6 +1631,16 @@ run, differ from those of the run of 42cbf24 only in the clock's rows. The margi
 185 minutes is smaller than the spread between runs noted above (a tenth to a fifth), so a
 slower run of the same commit could miss it. The run of 520aeb7, which changes only the
 datasheet generator's clock plot and documents, took 177.1 CPU-minutes and 28 min 35 s.
+
+Commit d051b83 adds the regulator's hold and soft start, the dip to power_order (16.7 us
+with a 0.25 ns step in place of 10 us with 0.5 ns) and moves startup to reltol 1e-3 (see VDDH
+dip and slow ramp). Its clean-clone run failed in the dipolar bench at ff_hot, whose operating
+point on KLU no longer converged, and commit 00ffd43 moves that bench to Sparse. The run of
+00ffd43, with nothing else of ours on the machine, took 165.1 CPU-minutes and 26 min 37 s, 12
+minutes under the run of 520aeb7. The per-bench runs with other jobs on the machine had put
+power_order at 8.8 minutes more, startup at about 6 less and dipolar on Sparse at about 4
+more, a net rise of about 7 minutes, so most of the fall is the spread between runs noted above.
+The figures of doc/datasheet.rst and the README come from this run.
 
 The run before:
 

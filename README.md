@@ -27,7 +27,7 @@ Rm = -Rd and Lm w - 1/(Cm w) = -Xd by `bleu_quartz/dipolar.py`.
 ## Results
 
 The core (xo_core) and the limiter (xo_limiter) are drawn and extracted. Every whole-circuit
-figure below comes from `signoff run signoff/xo.toml` (clean-clone CI run of commit 0c7e284) with those two blocks simulated from
+figure below comes from `signoff run signoff/xo.toml` (clean-clone CI run of commit 00ffd43) with those two blocks simulated from
 their extracted netlists (capacitance only, each device's fingers merged into one instance of
 m copies), and the regulator, the buffer and the decoder from their schematics ("extracted" in
 the tables). The corners are tt (27 C, VDD 1.2 V,
@@ -37,21 +37,21 @@ and ff_cold and ff_hot (ff, bcs, 1.32 and 3.63 V, -40 and 85 C).
 | row | bench | netlist | limit | tt | worst corner |
 |---|---|---|---|---|---|
 | full-swing rising edges in the last 1 us | startup | extracted | 39 to 41 | 40 | 40 at every corner |
-| envelope growth over the last 4 us | startup | extracted | at least 0 % | +8.2 % | +5.2 % (ss_hot) |
+| envelope growth over the last 4 us | startup | extracted | at least 0 % | +8.1 % | +5.3 % (ss_hot) |
 | small-signal Rd at 40 MHz, with C0 | negres | extracted | at most -125 ohm | -241 ohm | -151 ohm (ss_hot) |
 | equilibrium motional current | dipolar | extracted | 200 to 1000 uA | 397 uA | 385 uA (ff_hot) to 410 uA (ss_cold) |
 | Rd at 1 mA of motional current (project row) | dipolar | extracted | at least 0 ohm | +4.3 ohm | +2.7 ohm (ff_hot) |
 | frequency above fs | dipolar | extracted | within 25 ppm of tt | 132.8 ppm | +11.4 ppm (ff_hot), -9.7 ppm (ss_hot) |
-| power at the equilibrium amplitude | dipolar | extracted | at most 5.5 mW | 3.79 mW | tt only |
+| power at the equilibrium amplitude | dipolar | extracted | at most 5.5 mW | 3.81 mW | tt only |
 | rise time, 10 to 90 % into 0.5 pF | clock | extracted | at most 200 ps | 103 ps | 157 ps (ss_hot) |
 | fall time, 90 to 10 % into 0.5 pF | clock | extracted | at most 200 ps | 103 ps | 160 ps (ss_hot) |
 | duty cycle | clock | extracted | 45 to 55 % | 49.4 % | 49.2 % (ff_cold), 49.2 to 49.8 % over 30 mismatch samples |
-| LDO phase margin, worse of start and settled load | ldo_loop | extracted | at least 50 deg | 67.7 deg | 53.7 deg (ff_cold) |
-| LDO phase margin at the start load (project row) | ldo_block_loop | extracted | at least 50 deg | 67.7 deg | 53.7 deg (ff_cold) |
+| LDO phase margin, worse of start and settled load | ldo_loop | extracted | at least 50 deg | 67.8 deg | 53.8 deg (ff_cold) |
+| LDO phase margin at the start load (project row) | ldo_block_loop | extracted | at least 50 deg | 67.8 deg | 53.8 deg (ff_cold) |
 | LDO start-load crossover (printed, no row) | ldo_loop | extracted | | 1.70 MHz | 0.92 (ss_hot) to 3.03 MHz (ff_cold) |
-| LDO settled-load crossover (printed, no row) | ldo_loop | extracted | | 1.03 MHz | 0.69 (ss_hot) to 1.50 MHz (ff_cold) |
+| LDO settled-load crossover (printed, no row) | ldo_loop | extracted | | 1.03 MHz | 0.69 (ss_hot) to 1.51 MHz (ff_cold) |
 | motional current of the settled load, under each corner's equilibrium (printed, no row) | ldo_loop | extracted | | 386.8 uA | 371.9 (ff_hot) to 395.6 uA (ss_cold) |
-| rail error after trim | ldo_trim | extracted | at most 3 % | 0.62 % | 0.85 % (ss_hot), 1.04 % (worst of 30 mismatch samples) |
+| rail error after trim | ldo_trim | extracted | at most 3 % | 0.65 % | 0.93 % (ss_hot), 0.99 % (worst of 30 mismatch samples) |
 | decoder against its model, every pair of codes | logic | RTL | no failure | 0 | run once |
 | decoder outputs unknown after power-up | logic | RTL | no unknown output | 0 | run once |
 | decoder setup slack, slow and fast corners, 5 % derate | flow | routed | at least 0 ns | | 8.23 ns (slow) |
@@ -60,11 +60,13 @@ and ff_cold and ff_hot (ff, bcs, 1.32 and 3.63 V, -40 and 85 C).
 | transistor Rd at the model's amplitude, against -Rm | model | extracted | within 10 % | 2.0 % | 2.8 % (ss_cold) |
 | phase noise at 100 kHz, Leeson estimate (stretch) | model | model | at most -145 dBc/Hz | -143.5 dBc/Hz | -142.2 dBc/Hz (ss_hot), open |
 | rail error at the end of power-up | startup | extracted | at most 3 % | 0.62 % | 0.67 % (ss_cold) |
-| rail peak during power-up | startup | extracted | at most 1.5 V | 1.22 V | 1.26 V (ss_cold) |
-| rail error before VDD arrives (project row) | startup | extracted | at most 3 % | 0.13 % | 2.72 % (ss_hot) |
-| rail peak, VDD first (project row) | power_order | extracted | at most 1.5 V | 1.24 V | 1.34 V (ss_cold) |
+| rail peak during power-up | startup | extracted | at most 1.5 V | 1.24 V | 1.28 V (ss_cold) |
+| rail error before VDD arrives (project row) | startup | extracted | at most 3 % | 0.46 % | 2.62 % (ss_hot) |
+| rail peak, VDD first (project row) | power_order | extracted | at most 1.5 V | 1.22 V | 1.29 V (ss_cold) |
 | rail error at the end, VDD first (project row) | power_order | extracted | at most 3 % | 0.60 % | 0.65 % (ss_cold) |
-| envelope growth, VDD first (project row) | power_order | extracted | at least 0 % | +8.6 % | +5.4 % (ss_hot) |
+| envelope growth, VDD first (project row) | power_order | extracted | at least 0 % | +8.7 % | +5.4 % (ss_hot) |
+| rail peak through a VDDH dip to 0.5 V, 0.8 us with 0.2 us edges (project row) | power_order | extracted | at most 1.5 V | 1.31 V | 1.37 V (ff_cold) |
+| rail back within 3 % after VDDH is back (project row) | power_order | extracted | at most 5 us | 1.89 us | 2.54 us (ss_hot) |
 | rejection of VDDH at 1 MHz (stretch) | ldo_psrr | extracted | at least 30 dB | 40.3 dB | 35.6 dB (ss_hot) |
 
 The drawn blocks are also judged alone, each on its extracted netlist with the rest of the
