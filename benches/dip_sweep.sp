@@ -27,7 +27,7 @@ Cm m3 0 5f
 .csparam run_end={10u + 2*dip_edge + dip_length + 5.5u}
 
 * The options and the 0.25 ns step of power_order. With a 0.5 ns step, runs at ff_cold stopped
-* with 'timestep too small' in the core npn13G2, whose thermal node read NaN.
+* with 'timestep too small' in the core npn13G2, and one of them reported NaN at its thermal node.
 .option method=trap reltol=1e-3 klu
 .control
 set num_threads=1

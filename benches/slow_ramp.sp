@@ -14,8 +14,7 @@ Cload clk_out 0 0.5p
 Xpins xtal xc crystal_pins
 
 * MOTIONAL BRANCH
-* No initial current, so the crystal stays still and a 5 ns step is enough. A 2 ns step moved
-* the rail peak by under 5 mV (doc/records.rst, VDDH dip and slow ramp).
+* No initial current, so the crystal stays still and the step can be 5 ns.
 Rm xc m2 25
 Lm m2 m3 3.17m
 Cm m3 0 5f
