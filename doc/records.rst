@@ -1592,6 +1592,11 @@ script and every child):
      - 165.1 min (9861 s user, 43 s sys)
      - exit 0, SIGNOFF PASS on all three configurations, every planted fault caught; within
        the 185 minutes and the 45 minutes
+   * - 91782a9 (bench comments and records on 00ffd43)
+     - 25 min 48 s
+     - 158.6 min (9477.6 s user, 40.7 s sys)
+     - exit 0, SIGNOFF PASS on all three configurations, every planted fault caught; within
+       the 185 minutes and the 45 minutes
 
 During the run of 17fcdd9 four startup runs of our own shared the machine for its first 3
 minutes. The run of c1bb3a0 differs from it only in the model's check run, which moves its
@@ -1640,7 +1645,10 @@ point on KLU no longer converged, and commit 00ffd43 moves that bench to Sparse.
 minutes under the run of 520aeb7. The per-bench runs with other jobs on the machine had put
 power_order at 8.8 minutes more, startup at about 6 less and dipolar on Sparse at about 4
 more, a net rise of about 7 minutes, so most of the fall is the spread between runs noted above.
-The figures of doc/datasheet.rst and the README come from this run.
+The figures of doc/datasheet.rst and the README come from this run. The run of 91782a9, which
+changes only bench comments and documents, was made with ``HOME`` set to an empty folder and
+``CI=true`` in the environment as CI has it, and took 158.6 CPU-minutes and 25 min 48 s, with
+the same row figures.
 
 The run before:
 
