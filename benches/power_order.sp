@@ -27,7 +27,7 @@ Cm m3 0 5f
 .option method=trap reltol=1e-3 klu
 .control
 set num_threads=1
-save v(xdut.vreg) i(vmot) v(vddh)
+save v(xdut.vreg) i(vmot) v(vddh) v(clk_out)
 tran 0.25n 16.7u 0 0.25n uic
 
 * WAVEFORMS FOR THE DIP MEASUREMENT
@@ -42,14 +42,18 @@ let rail_peak_v = -1
 let rail_end = -1
 let motional_6us = -1
 let motional_10us = -1
+let quiet_clock_pp = -1
 meas tran rail_peak_v max v(xdut.vreg) from=0 to=10u
 meas tran rail_end avg v(xdut.vreg) from=9.5u to=10u
 meas tran motional_6us pp i(vmot) from=5.75u to=6u
 meas tran motional_10us pp i(vmot) from=9.75u to=10u
-if (rail_end gt 0) and (motional_6us gt 0) and (motional_10us gt 0)
+* CLOCK OUTPUT WITH VDD ON AND VDDH STILL ABSENT
+* The limiter has no supply here, so the buffer's input is at rest and clk_out must stay still.
+meas tran quiet_clock_pp pp v(clk_out) from=1.5u to=2u
+if (rail_end gt 0) and (motional_6us gt 0) and (motional_10us gt 0) and (quiet_clock_pp ge 0)
   let rail_error_pct = abs(rail_end - 1.2)/1.2*100
   let growth_pct = (motional_10us/motional_6us - 1)*100
-  print rail_peak_v rail_error_pct growth_pct
+  print rail_peak_v rail_error_pct growth_pct quiet_clock_pp
 else
   echo "power_order: a measure failed, so no figures are printed"
 end

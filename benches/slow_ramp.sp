@@ -19,10 +19,11 @@ Rm xc m2 25
 Lm m2 m3 3.17m
 Cm m3 0 5f
 
-* With VDD first the run stops with 'timestep too small' in the core npn13G2, at 1 to 75 us, at
-* both corners and with either regulator. Sparse, a 1 ns step, gmin 1e-10, reltol 1e-3, gear,
-* the schematic core, VDD on from the operating point and a 1e11 ohm shunt on every node did not
-* help. The shunt, 10 pA at 1 V, stays. It moved the peak with VDD absent by under 1 mV.
+* With VDD first and the buffer of 8af310a, whose inputs were each biased from their own
+* outputs, the buffer ran free at about 26 MHz while VDDH was absent, and the run stopped with
+* 'timestep too small' in the core npn13G2 at both corners. With the buffer biased from the
+* midpoint of its phases, it runs. The shunt, 10 pA at 1 V, was one of the options tried
+* then; it moved the peak with VDD absent by under 1 mV, and stays.
 .option method=trap klu rshunt=1e11
 .control
 set num_threads=1

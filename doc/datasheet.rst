@@ -58,6 +58,12 @@ rail past its set point by more than the figures of ``dip_peak`` and ``make slow
 (doc/records.rst, VDDH dip and slow ramp). The rail collapses while the pass device is held off,
 and the core stops sustaining the crystal until the rail is back.
 
+While the limiter does not drive it (VDDH absent, or a crystal that has not started), the
+buffer holds clk_out at a steady level, high or low, and draws 24 uA (ss_cold) to 158 uA
+(ff_cold) from VDD (schematic buffer, scratch-copy bench). The first full-swing edge comes at a
+motional current of 8 to 32 uA (ff_cold, ss_hot, ss_cold). Below about 0.7 V of VDD clk_out is undefined, and it may give
+one pulse as VDD rises or dips (doc/design_review.rst, Y2).
+
 Operating conditions
 --------------------
 

@@ -372,3 +372,68 @@ changes of the regulator. Its findings are X1 to X4.
      - Say whether the kick is still on in the window, and read the rail with a slow ramp's
        bias or record why the two agree.
      - ``ldo_startup_novdd``; the kick and the slow ramp's rail in doc/records.rst
+
+Review of the buffer's midpoint bias
+------------------------------------
+
+The slow ramp with VDD first showed the buffer running free at 26 MHz with its input at rest,
+so the buffer's inputs were moved from a bias on their own outputs to the midpoint of the two
+phases (doc/design_notes.rst, Clock path). A fifth review, with no part in that change, read
+the new buffer and ran the cases below on the schematic buffer with the extracted core and
+limiter, in a scratch copy, with benches of its own for the ramp, the held state and VDD. It
+did not run power_order, startup or the slow ramp, the ramp at ff_hot, the held state at the ss
+corners, or mismatch on its own benches. Its findings are Y1 to Y6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - Y1
+     - minor
+     - Two comments in the buffer were wrong. Each input sees 50 kohm to a midpoint that moves
+       0.020 V peak to peak while the input moves 0.542 V (ss_cold, 200 uA), not 100 kohm, and
+       the coupling comment still spoke of a feedback resistor.
+     - Comments restated. The corner near 3.2 MHz is still far below 40 MHz.
+     - none needed
+   * - Y2
+     - minor
+     - Below about 0.7 V of VDD the latch sits at its balance point and clk_out follows VDD. With
+       VDD ramped over 4 us and dipped to 0.5 V at ff_cold, clk_out rose with VDD to 0.69 V,
+       fell at 0.70 V, and rose to 0.5 V once in the dip: one pulse a supply event, never a
+       run of edges. Which state it settles in is set by the loads of the two phases.
+     - None. The datasheet says that clk_out is undefined below about 0.7 V of VDD.
+     - ``quiet_clock`` covers the held state with VDD up
+   * - Y3
+     - checked
+     - Start-up from a still crystal, the motional current ramped from 0 to 200 uA over 4 us.
+       The first full-swing edge came at 15.9 uA (ss_cold), 32.1 uA (ss_hot) and 8.2 uA
+       (ff_cold), at least six times under 200 uA, with no runt pulse and no edge lost after
+       it. The hysteresis is about 0.08 V at the input against 0.27 V of drive at 200 uA.
+     - None.
+     - a scratch-copy bench, not kept in the project
+   * - Y4
+     - checked
+     - Duty 48.94 to 49.36 % at the four outer corners, 48.57 to 49.42 % over 30 mismatch
+       samples at ss_cold and at ff_cold, 50.12 and 50.98 % at 1 mA, and the slowest edge
+       160.1 ps (fall, ss_hot).
+     - None.
+     - ``duty_cycle``, ``duty_cycle_mismatch``, ``rise_time``, ``fall_time``
+   * - Y5
+     - checked
+     - A 10 mV, 1 MHz tone on VDD at tt moved the edges by 0.94 ps/mV (rising) and 1.59 ps/mV
+       (falling), against 1.30 and 1.60 with the buffer before.
+     - None from this change. The sensitivity is W4, still open.
+     - not yet
+   * - Y6
+     - checked
+     - The limiter's swing is 0.546 V at outp and 0.542 V at the input (ss_cold, 200 uA). With
+       the input at rest the buffer draws 24 uA at ss_cold, 37 uA at ss_hot and 158 uA at
+       ff_cold from VDD, nearly all in the two inverters held at their switching points, as
+       before the change.
+     - None. The datasheet gives the idle current.
+     - a scratch-copy bench, not kept in the project

@@ -1449,6 +1449,10 @@ The longest dip is the worst after. After 3 us at 0.5 V the kick is on at the re
 soft start runs at its fast rate and the rail reaches 1.495 V at ss_cold, 5 mV under the limit.
 CI dips for 0.8 us, so this case is not in CI. A 4 uA fast rate in place of 6 uA gave 1.484 V
 there and 2.70 % in the window of ``ldo_startup_novdd`` at ss_hot, and was not kept.
+The four length runs were repeated with the midpoint-biased buffer (``signoff sim records/dip.toml
+dip_sweep --at dip_v=0.5 --at dip_length=0.2u,3u --at dip_edge=0.2u``). They gave the figures
+above within 1 mV and 0.01 us, 1.4948 V and 2.57 us for the 3 us dip at ss_cold. The depth and
+edge runs were not repeated.
 
 A fast step within the supply range, VDDH from 3.63 to 2.97 V and back in 0.5 us with 3 us at
 2.97 V (``signoff sim records/dip.toml dip_sweep --corner ff_cold --at dip_v=2.97 --at
@@ -1458,32 +1462,51 @@ dip_length=3u --at dip_edge=0.5u``), fires the kick on the way up. The rail stay
 ``make slow_ramp`` (records/slow_ramp.toml, ``benches/slow_ramp.sp``) ramps VDDH from 0 to its
 corner value between 2 and 102 us, with VDD absent or on from the start, the crystal still. The
 extracted core and limiter run with a 5 ns step and a 1e11 ohm shunt on every node (see the
-deck). Highest rail and the rail at the end, in volts:
+deck). The columns are the regulator of 3b0e0b3, the regulator with the hold and the soft start
+(8af310a), and the same with the buffer biased from the midpoint of its phases (doc/design_notes.rst,
+Clock path). Highest rail and the rail at the end, in volts:
 
 .. list-table::
    :header-rows: 1
 
    * - run
-     - before
-     - after
+     - 3b0e0b3
+     - 8af310a
+     - midpoint-biased buffer
    * - ss_cold, VDD absent
      - 1.315, 1.206
+     - 1.241, 1.206
      - 1.241, 1.206
    * - ss_cold, VDD first
      - stopped at 73 us
      - stopped at 68 us
+     - 1.207, 1.206
    * - ff_cold, VDD absent
      - 1.291, 1.206
      - 1.288, 1.207
+     - 1.287, 1.207
    * - ff_cold, VDD first
      - stopped at 7.7 us
      - stopped at 5.4 us
+     - 1.207, 1.207
 
-With VDD first every run stopped with 'timestep too small' in the core npn13G2, with either
-regulator, and the options tried are listed in the deck. The slow ramp with VDD first therefore
-has no figure, and ``make slow_ramp`` fails. With VDD absent the peak at ss_cold fell from
-1.315 to 1.241 V. A 3 uA soft start without the kick's path had given 1.711 V there, because the
-release comes at 2.25 V, where the loop is slow (doc/design_notes.rst, Regulator).
+Every peak is under the 1.5 V of ``ldo_startup_peak``. With VDD absent the peak at ss_cold fell
+from 1.315 to 1.241 V with the hold and the soft start. A 3 uA soft start without the kick's path
+had given 1.711 V there, because the release comes at 2.25 V, where the loop is slow
+(doc/design_notes.rst, Regulator). With VDD first the decoder selects its tap from the start,
+and the rail follows the reference within 6 mV.
+
+With VDD first and the buffer of 8af310a every run stopped with 'timestep too small' in the
+core npn13G2, and none of the options listed in the deck helped. The buffer was the cause.
+With VDD on and VDDH absent it ran free at 26.2 MHz (38.1 ns period) and 1.49 V peak to peak on
+clk_out at ff_cold, and its swing came back through the coupling capacitors onto the unpowered
+limiter's outputs (about 33 mV) and from there into the core, whose nodes sat at microvolts.
+In a scratch copy with the cross-coupling taken out, both runs went to the end in about
+2.5 minutes, with the peaks of the last column. The buffer is now biased from the midpoint of
+its phases and holds still with its input at rest. The project row ``quiet_clock`` on
+power_order reads clk_out from 1.5 to 2 us, while VDDH is still absent. It gave 1.494 V at
+ff_cold with the buffer of 8af310a (power_order cut to 2.5 us, scratch copy) and 1.8e-13 V with
+the midpoint-biased buffer.
 
 The kick and ``ldo_startup_novdd``. The startup deck, with the kick's nodes saved, was run at
 ss_cold and ff_hot (``signoff sim signoff/xo.toml startup`` in a scratch copy, reltol 1e-4). In
@@ -1505,6 +1528,11 @@ start without the kick's path), power_order with a dip to 1.5 V ran every corner
 step and gave the figures of trtol 1 and of the 0.25 ns step within 0.01 V and 0.02 us. With
 the final form the 0.5 ns step stopped at ff_cold at 2.7 us, so power_order runs with the
 0.25 ns step, as the dipolar bench does.
+That stop fell while VDDH was still rising and the buffer ran free (Slow ramp, above). With
+the midpoint-biased buffer, power_order with the 0.5 ns step ran to the end at ff_cold in a
+scratch copy, and every figure of it was within 0.02 us and 0.0002 V of the 0.25 ns step
+(recovery 1.224 against 1.236 us). The other corners were not run at 0.5 ns, so the deck keeps
+the 0.25 ns step.
 
 The CPU of the two benches, from ``/usr/bin/time`` around ``signoff sim signoff/xo.toml BENCH``
 at five corners, five jobs at once, with other runs of ours on the machine:
