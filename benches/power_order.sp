@@ -21,14 +21,15 @@ Cm m3 0 5f
 * Trapezoidal integration keeps the crystal's Q, which gear would damp. With Sparse at reltol
 * 1e-4 this run stopped at ff_cold with 'timestep too small' in the core npn13G2 at 8 us,
 * while KLU at reltol 1e-3 (that of the free-ringing check) ran every corner. The run starts
-* from uic, so KLU's weaker operating point does not arise. With the dip, the 0.5 ns step still
-* stopped at ff_cold in the npn13G2 as the regulator changed, and the 0.25 ns step of the
-* dipolar bench ran every corner.
+* from uic, so KLU's weaker operating point does not arise. The 0.5 ns step stopped at ff_cold
+* in the npn13G2 while the buffer of 8af310a ran free with VDDH still absent. With the buffer
+* that holds clk_out at rest it runs every corner, within 0.02 us and 0.0012 V of the 0.25 ns
+* step (doc/records.rst, VDDH dip and slow ramp).
 .option method=trap reltol=1e-3 klu
 .control
 set num_threads=1
 save v(xdut.vreg) i(vmot) v(vddh) v(clk_out)
-tran 0.25n 16.7u 0 0.25n uic
+tran 0.5n 16.7u 0 0.5n uic
 
 * WAVEFORMS FOR THE DIP MEASUREMENT
 set wr_singlescale

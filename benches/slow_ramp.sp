@@ -19,11 +19,11 @@ Rm xc m2 25
 Lm m2 m3 3.17m
 Cm m3 0 5f
 
-* With VDD first and the buffer of 8af310a, whose inputs were each biased from their own
-* outputs, the buffer ran free at about 26 MHz while VDDH was absent, and the run stopped with
-* 'timestep too small' in the core npn13G2 at both corners. With the buffer biased from the
-* midpoint of its phases, it runs. The shunt, 10 pA at 1 V, was one of the options tried
-* then; it moved the peak with VDD absent by under 1 mV, and stays.
+* With VDD first and the buffer of 8af310a, whose cross-coupling sat on the self-biased
+* inverters' outputs, the buffer ran free at about 26 MHz while VDDH was absent, and the run stopped with
+* 'timestep too small' in the core npn13G2 at both corners. With the cross-coupling one stage
+* later the buffer holds clk_out at rest, and the run goes to the end. The shunt, 10 pA at 1 V,
+* was one of the options tried then; it moved the peak with VDD absent by under 1 mV, and stays.
 .option method=trap klu rshunt=1e11
 .control
 set num_threads=1

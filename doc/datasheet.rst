@@ -59,10 +59,11 @@ rail past its set point by more than the figures of ``dip_peak`` and ``make slow
 and the core stops sustaining the crystal until the rail is back.
 
 While the limiter does not drive it (VDDH absent, or a crystal that has not started), the
-buffer holds clk_out at a steady level, high or low, and draws 24 uA (ss_cold) to 158 uA
-(ff_cold) from VDD (schematic buffer, scratch-copy bench). The first full-swing edge comes at a
-motional current of 8 to 32 uA (ff_cold, ss_hot, ss_cold). Below about 0.7 V of VDD clk_out is undefined, and it may give
-one pulse as VDD rises or dips (doc/design_review.rst, Y2).
+buffer holds clk_out at a steady level, high or low, and draws 62 uA (ss_hot) to 293 uA
+(ff_cold) from VDD, against 55 to 87 uA while running at 200 uA (schematic buffer,
+scratch-copy bench). The first full-swing edge comes at a motional current of 0.9 uA (ff_cold)
+to 4.1 uA (ss_hot). clk_out can give one full-swing pulse of up to about 0.25 us as VDD or VDDH
+comes up or returns from a dip (doc/design_review.rst, Z3).
 
 Operating conditions
 --------------------

@@ -201,15 +201,24 @@ Clock path
   holds the switching point at 0.49 to 0.50 of VDD at every corner.
 - **Slow edges at ss_hot.** A 12/36 um last stage gave 231 ps falls. The last stage is now
   20/50 um, with the taper re-sized.
-- **Buffer ran free with its input at rest.** Each input was biased through 100 kohm from its
-  own output, and with the weak cross-coupling this made a latch that its own RC kept undoing.
-  With VDD on and VDDH absent, clk_out ran at 26 MHz and 1.49 V peak to peak at ff_cold. A PLL
-  would take that for a clock, and its swing, coupled back onto the unpowered limiter, stopped
-  the slow-ramp run with VDD first in the core npn13G2 at both cold corners. Both inputs are now
-  biased from the midpoint of the two phases, which a differential step leaves still, so the
-  latch holds until the limiter drives it (``quiet_clock`` on power_order). The duty at tt
-  moved from 49.42 to 49.14 %, since each input no longer sits at its own inverter's switching
-  point, and the worst of 30 mismatch samples from 49.07 to 48.66 % (clock bench, tt).
+- **Buffer ran free with its input at rest.** The weak cross-coupling sat on the outputs of
+  the two self-biased inverters, and with their feedback resistors it made a latch that its own
+  RC kept undoing. With VDD on and VDDH absent, clk_out ran at 26 MHz and 1.49 V peak to peak
+  at ff_cold. A PLL would take that for a clock, and its swing, coupled back onto the
+  unpowered limiter, stopped the slow-ramp run with VDD first in the core npn13G2 at both cold
+  corners. The cross-coupling now sits on a second pair of inverters, one stage later, which
+  nothing feeds back to the inputs, so it holds clk_out until the limiter drives it
+  (``quiet_clock`` on power_order).
+- **A midpoint bias cost noise at the offset.** The first fix kept the latch where it was and
+  biased both inputs from the midpoint of the two phases in place of each inverter's own
+  output. It held clk_out at rest, but each input no longer followed its own output at low
+  frequency, so the buffer stopped correcting duty there, and the limiter's tones reached the
+  edges 1.5 times as strongly (0.71 to 1.06 rad/V through the first pair's bias at tt, model
+  bench in the CI run of 18b84d3). The estimate at 100 kHz went from -143.5 to -142.8 dBc/Hz at
+  tt, the worst corner to -141.4 dBc/Hz at ff_hot, and that run's startup bench stopped at
+  ff_cold. With the latch
+  one stage later the inputs keep their own feedback, and the conversions are 0.73 and 1.50
+  rad/V at tt, against 0.71 and 1.43 before.
 - **Failed measures in the clock bench.** Measures written as ``.meas ... param=`` were
   evaluated again after the control block and printed as failed. All measures now run in the
   control block, each preset to -1, and no figure is printed when an edge is missing.

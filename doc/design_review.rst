@@ -373,16 +373,18 @@ changes of the regulator. Its findings are X1 to X4.
        bias or record why the two agree.
      - ``ldo_startup_novdd``; the kick and the slow ramp's rail in doc/records.rst
 
-Review of the buffer's midpoint bias
-------------------------------------
+Reviews of the buffer at rest
+-----------------------------
 
-The slow ramp with VDD first showed the buffer running free at 26 MHz with its input at rest,
-so the buffer's inputs were moved from a bias on their own outputs to the midpoint of the two
-phases (doc/design_notes.rst, Clock path). A fifth review, with no part in that change, read
-the new buffer and ran the cases below on the schematic buffer with the extracted core and
-limiter, in a scratch copy, with benches of its own for the ramp, the held state and VDD. It
-did not run power_order, startup or the slow ramp, the ramp at ff_hot, the held state at the ss
-corners, or mismatch on its own benches. Its findings are Y1 to Y6.
+The slow ramp with VDD first showed the buffer running free at 26 MHz with its input at rest
+(doc/design_notes.rst, Clock path). A first fix biased both inputs from the midpoint of the two
+phases. A fifth review, with no part in that change, read it and ran the cases below on the
+schematic buffer with the extracted core and limiter, in a scratch copy, with benches of its
+own for the ramp, the held state and VDD. It did not run power_order, startup or the slow
+ramp, the ramp at ff_hot, the held state at the ss corners, or mismatch on its own benches.
+Its findings are Y1 to Y6. The CI run of that form then showed the limiter's tone conversions
+1.5 times higher, so the midpoint bias was replaced by a latch one stage later, which a sixth
+review read (Z rows below).
 
 .. list-table::
    :header-rows: 1
@@ -398,7 +400,7 @@ corners, or mismatch on its own benches. Its findings are Y1 to Y6.
      - Two comments in the buffer were wrong. Each input sees 50 kohm to a midpoint that moves
        0.020 V peak to peak while the input moves 0.542 V (ss_cold, 200 uA), not 100 kohm, and
        the coupling comment still spoke of a feedback resistor.
-     - Comments restated. The corner near 3.2 MHz is still far below 40 MHz.
+     - Comments restated. The midpoint network was later removed.
      - none needed
    * - Y2
      - minor
@@ -406,7 +408,7 @@ corners, or mismatch on its own benches. Its findings are Y1 to Y6.
        VDD ramped over 4 us and dipped to 0.5 V at ff_cold, clk_out rose with VDD to 0.69 V,
        fell at 0.70 V, and rose to 0.5 V once in the dip: one pulse a supply event, never a
        run of edges. Which state it settles in is set by the loads of the two phases.
-     - None. The datasheet says that clk_out is undefined below about 0.7 V of VDD.
+     - None for the midpoint form. The final form gives one-off pulses at supply events (Z3).
      - ``quiet_clock`` covers the held state with VDD up
    * - Y3
      - checked
@@ -435,5 +437,67 @@ corners, or mismatch on its own benches. Its findings are Y1 to Y6.
        the input at rest the buffer draws 24 uA at ss_cold, 37 uA at ss_hot and 158 uA at
        ff_cold from VDD, nearly all in the two inverters held at their switching points, as
        before the change.
-     - None. The datasheet gives the idle current.
+     - None for the midpoint form. The final form draws more (Z2).
      - a scratch-copy bench, not kept in the project
+
+The sixth review read the final form, with the cross-coupling on a second pair of inverters,
+and ran the clock bench at the four outer corners and benches of its own for a ramp of the
+motional current, the held state and a VDD tone, on the schematic buffer with the extracted
+core and limiter in a scratch copy. It did not run mismatch at the outer corners, the model
+bench at another corner, startup, power_order, the slow ramp, or VDD tones at the fast
+corners. Its findings are Z1 to Z6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - Z1
+     - minor
+     - The second inverters add delay that follows VDD. A 10 mV, 1 MHz tone on VDD at 200 uA
+       moved the rising edges by 1.89 ps/mV at tt and 3.41 ps/mV at ss_hot (falling 1.25 and
+       2.53), against 1.30 at tt for the buffer before and 0.94 for the midpoint form, all by
+       the same fit.
+     - None here. The edges' VDD sensitivity is W4, which needs a cut to 0.1 ps/mV, far beyond
+       what the second stage adds.
+     - not yet
+   * - Z2
+     - minor
+     - With the input at rest both phases sit at the second inverters' switching point, so
+       both pairs conduct. The buffer draws 292.6 uA at ff_cold and 61.8 uA at ss_hot at rest,
+       against 87.0 and 55.3 uA while running at 200 uA, and 158 uA at ff_cold for the midpoint
+       form.
+     - None. No row limits the idle current, and the running current is within the buffer's
+       budget. The datasheet gives both.
+     - a scratch-copy bench, not kept in the project
+   * - Z3
+     - minor
+     - One-off full-swing pulses on clk_out at supply events with the input at rest (ff_cold):
+       63 ns as VDD returns from a dip to 0.5 V with a 50 ns edge, 49 ns as VDD returns from
+       0 V in 10 ns, and two pulses of 231 and 85 ns as VDDH rises over 0.5 us. None keeps
+       going.
+     - None. The datasheet says that clk_out can pulse once at a supply event.
+     - a scratch-copy bench, not kept in the project
+   * - Z4
+     - checked
+     - Start-up from a weak crystal, the motional current ramped from 0 to 20 uA over 3 us and
+       on to 200 uA. The first edge came at 4.12 uA at ss_hot (one stretched first period) and
+       0.91 uA at ff_cold, with no runt pulse and no edge lost up to 200 uA.
+     - None.
+     - a scratch-copy bench, not kept in the project
+   * - Z5
+     - checked
+     - Clock bench at the outer corners: duty 49.07 to 49.75 %, slowest edge 158.8 ps (fall,
+       ss_hot).
+     - None.
+     - ``duty_cycle``, ``rise_time``, ``fall_time``
+   * - Z6
+     - checked
+     - Held state at ff_cold: clk_out moved 1.2 uV peak to peak during a 4 us VDD ramp and
+       17 pV once held. No path leads from the latch back to the inputs.
+     - None.
+     - ``quiet_clock``

@@ -1449,10 +1449,11 @@ The longest dip is the worst after. After 3 us at 0.5 V the kick is on at the re
 soft start runs at its fast rate and the rail reaches 1.495 V at ss_cold, 5 mV under the limit.
 CI dips for 0.8 us, so this case is not in CI. A 4 uA fast rate in place of 6 uA gave 1.484 V
 there and 2.70 % in the window of ``ldo_startup_novdd`` at ss_hot, and was not kept.
-The four length runs were repeated with the midpoint-biased buffer (``signoff sim records/dip.toml
-dip_sweep --at dip_v=0.5 --at dip_length=0.2u,3u --at dip_edge=0.2u``). They gave the figures
-above within 1 mV and 0.01 us, 1.4948 V and 2.57 us for the 3 us dip at ss_cold. The depth and
-edge runs were not repeated.
+The four length runs were repeated with an intermediate form of the buffer, whose inputs were
+biased from the midpoint of its phases (``signoff sim records/dip.toml dip_sweep --at dip_v=0.5
+--at dip_length=0.2u,3u --at dip_edge=0.2u``). They gave the figures above within 1 mV and
+0.01 us, 1.4948 V and 2.57 us for the 3 us dip at ss_cold. The sweep was not repeated with the
+final buffer.
 
 A fast step within the supply range, VDDH from 3.63 to 2.97 V and back in 0.5 us with 3 us at
 2.97 V (``signoff sim records/dip.toml dip_sweep --corner ff_cold --at dip_v=2.97 --at
@@ -1463,8 +1464,8 @@ dip_length=3u --at dip_edge=0.5u``), fires the kick on the way up. The rail stay
 corner value between 2 and 102 us, with VDD absent or on from the start, the crystal still. The
 extracted core and limiter run with a 5 ns step and a 1e11 ohm shunt on every node (see the
 deck). The columns are the regulator of 3b0e0b3, the regulator with the hold and the soft start
-(8af310a), and the same with the buffer biased from the midpoint of its phases (doc/design_notes.rst,
-Clock path). Highest rail and the rail at the end, in volts:
+(8af310a), and the same with the buffer that holds clk_out at rest (doc/design_notes.rst, Clock
+path). Highest rail and the rail at the end, in volts:
 
 .. list-table::
    :header-rows: 1
@@ -1472,7 +1473,7 @@ Clock path). Highest rail and the rail at the end, in volts:
    * - run
      - 3b0e0b3
      - 8af310a
-     - midpoint-biased buffer
+     - buffer held at rest
    * - ss_cold, VDD absent
      - 1.315, 1.206
      - 1.241, 1.206
@@ -1484,7 +1485,7 @@ Clock path). Highest rail and the rail at the end, in volts:
    * - ff_cold, VDD absent
      - 1.291, 1.206
      - 1.288, 1.207
-     - 1.287, 1.207
+     - 1.288, 1.207
    * - ff_cold, VDD first
      - stopped at 7.7 us
      - stopped at 5.4 us
@@ -1502,11 +1503,12 @@ With VDD on and VDDH absent it ran free at 26.2 MHz (38.1 ns period) and 1.49 V 
 clk_out at ff_cold, and its swing came back through the coupling capacitors onto the unpowered
 limiter's outputs (about 33 mV) and from there into the core, whose nodes sat at microvolts.
 In a scratch copy with the cross-coupling taken out, both runs went to the end in about
-2.5 minutes, with the peaks of the last column. The buffer is now biased from the midpoint of
-its phases and holds still with its input at rest. The project row ``quiet_clock`` on
+2.5 minutes, with the peaks of the last column. That column is ``make slow_ramp`` on the final
+buffer. The cross-coupling now sits one stage later,
+and the buffer holds still with its input at rest. The project row ``quiet_clock`` on
 power_order reads clk_out from 1.5 to 2 us, while VDDH is still absent. It gave 1.494 V at
-ff_cold with the buffer of 8af310a (power_order cut to 2.5 us, scratch copy) and 1.8e-13 V with
-the midpoint-biased buffer.
+ff_cold with the buffer of 8af310a (power_order cut to 2.5 us, scratch copy), and 0.9e-12 to
+1.7e-12 V at the five corners with the final buffer.
 
 The kick and ``ldo_startup_novdd``. The startup deck, with the kick's nodes saved, was run at
 ss_cold and ff_hot (``signoff sim signoff/xo.toml startup`` in a scratch copy, reltol 1e-4). In
@@ -1528,11 +1530,13 @@ start without the kick's path), power_order with a dip to 1.5 V ran every corner
 step and gave the figures of trtol 1 and of the 0.25 ns step within 0.01 V and 0.02 us. With
 the final form the 0.5 ns step stopped at ff_cold at 2.7 us, so power_order runs with the
 0.25 ns step, as the dipolar bench does.
-That stop fell while VDDH was still rising and the buffer ran free (Slow ramp, above). With
-the midpoint-biased buffer, power_order with the 0.5 ns step ran to the end at ff_cold in a
-scratch copy, and every figure of it was within 0.02 us and 0.0002 V of the 0.25 ns step
-(recovery 1.224 against 1.236 us). The other corners were not run at 0.5 ns, so the deck keeps
-the 0.25 ns step.
+That stop fell while VDDH was still rising and the buffer ran free (see the slow ramp above).
+With the final buffer, power_order with the 0.5 ns step ran to the end at all five corners in
+a scratch copy (``signoff sim signoff/xo.toml power_order``). Against the 0.25 ns step of the CI
+run of 18b84d3, whose buffer was the intermediate form, the recoveries moved by up to 0.012 us,
+the rail peaks by up to 0.0011 V (ss_cold), the dip peaks by up to 0.0005 V and the growth by
+up to 0.06 %. power_order now runs with the 0.5 ns step, which took 118 s at ff_cold against
+154 s for the 0.25 ns step (scratch runs with the intermediate buffer, beside other jobs).
 
 The CPU of the two benches, from ``/usr/bin/time`` around ``signoff sim signoff/xo.toml BENCH``
 at five corners, five jobs at once, with other runs of ours on the machine:
@@ -1625,6 +1629,12 @@ script and every child):
      - 158.6 min (9477.6 s user, 40.7 s sys)
      - exit 0, SIGNOFF PASS on all three configurations, every planted fault caught; within
        the 185 minutes and the 45 minutes
+   * - 18b84d3 (buffer inputs biased from the midpoint of its phases)
+     - 31 min 4 s
+     - 178.2 min (10635.8 s user, 55.4 s sys)
+     - exit 1: startup stopped at ff_cold with 'timestep too small' in the core npn13G2 at
+       9.6 us, so its five rows had no figure there; every other row met, every planted fault
+       caught, SIGNOFF PASS on xo_core and xo_limiter; nothing else of ours ran beside it
 
 During the run of 17fcdd9 four startup runs of our own shared the machine for its first 3
 minutes. The run of c1bb3a0 differs from it only in the model's check run, which moves its
