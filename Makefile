@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-.PHONY: main test rtl layout extracted layout_plots setup signoff crossings limiter_noise envelope psrr_settled dip_sweep slow_ramp flow datasheet clean
+.PHONY: main test rtl layout extracted layout_plots setup signoff crossings limiter_noise limiter_folding supply_noise regulator_noise envelope psrr_settled dip_sweep slow_ramp flow datasheet clean
 
 # The whole oscillator at tt: power-up, edges and envelope growth.
 main: setup rtl layout extracted
@@ -25,6 +25,24 @@ crossings: setup rtl layout extracted
 # Each corner runs two ngspice jobs of its own, so corners run one at a time.
 limiter_noise: setup rtl layout
 	$(SIGNOFF) sim noise/limiter.toml limiter_noise -j 1 --out build/limiter_noise
+
+# The limiter's noise folded from the carrier's harmonics, by tones at k x 40 MHz in series
+# with its input capacitor, outside CI; figures go to doc/records.rst. Each corner runs two
+# ngspice jobs of its own, so corners run one at a time.
+limiter_folding: setup rtl
+	$(SIGNOFF) sim noise/folding.toml limiter_folding -j 1 --out build/limiter_folding
+
+# The shares of VDD, the reference and the buffer's feedback resistors in L(100 kHz) by tone
+# injection, and the VDD ripple for a -60 dBc spur, outside CI; figures go to doc/records.rst.
+# Each corner runs its three ngspice jobs in turn.
+supply_noise: setup rtl layout
+	$(SIGNOFF) sim noise/supply.toml supply_noise -j 2 --out build/supply_noise
+
+# The amplitude regulator's share of L(100 kHz) by tone injection, one source a run, outside CI;
+# figures go to doc/records.rst. Each corner runs two ngspice jobs of its own, so corners run one
+# at a time.
+regulator_noise: setup rtl layout
+	$(SIGNOFF) sim noise/regulator.toml regulator_noise -j 1 --out build/regulator_noise
 
 # Start-up from 50 uA on the transistors at tt against the model's envelope, outside CI; figures
 # go to doc/records.rst.

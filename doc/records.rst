@@ -1559,6 +1559,225 @@ and gave the figures of 1e-4 within 0.0001 V of the rail and 0.15 % of growth at
 Before the soft start, reltol 1e-3 stopped at ff_cold. Startup now runs at 1e-3, which pays for
 about two thirds of the dip.
 
+Phase-noise paths outside the model
+-----------------------------------
+
+The model's estimate counts the loop, the limiter's noise in the band at 40 MHz, and the
+limiter's bias noise at the offset. We measured the other paths by tone injection with three
+targets outside CI, on the schematic (the configurations in noise/ simulate every block from
+circuits/, with the final buffer) at the motional currents of noise/limiter.toml. A share is
+10 log10(K^2 e^2 / 2) for a source at the offset, where K is the tone's conversion into the
+phase of clk_out's rising edges and e the source's density from .noise. A band around k x 40 MHz
+has two sidebands, so its share is K^2 e^2, which at k = 1 with K = 1/A is the model's own
+e^2/A^2. None of these shares is in the model bench yet.
+
+Folded bands. ``make limiter_folding`` (noise/folding.toml, ``benches/limiter_folding.sp``,
+``bleu_quartz/folding.py``) puts ten 0.3 mV tones at k x 40 MHz + d_k, k = 1 to 10, in series
+with the limiter's input capacitor on the base side, and fits them jointly against a run
+without tones over 4.2 to 14.2 us. The offsets d_k are odd multiples of 100 kHz from 500 kHz
+up, so no second-order product lands on a tone. Tones at 100 and 300 kHz read anywhere from 4
+to 39 rad/V as the fit's drift terms changed, because those terms nearly span the window's
+lowest harmonics. Ten 1 mV tones in phase moved the edges by up to 150 ps and were not linear,
+so the tones are 0.3 mV with spread start phases. Each band's density is the limiter's own
+.noise at k x 40 MHz at its output, divided by the .ac gain from the tap. At tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - k
+     - K (rad/V)
+     - limiter (nV/rtHz)
+     - core (nV/rtHz)
+   * - 1
+     - 10.86
+     - 4.26
+     - 3.18
+   * - 2
+     - 6.48
+     - 3.87
+     - 1.68
+   * - 3
+     - 10.56
+     - 3.80
+     - 1.13
+   * - 4
+     - 7.18
+     - 3.78
+     - 0.85
+   * - 5
+     - 9.02
+     - 3.77
+     - 0.68
+   * - 6
+     - 6.60
+     - 3.77
+     - 0.57
+   * - 7
+     - 7.22
+     - 3.78
+     - 0.49
+   * - 8
+     - 5.55
+     - 3.78
+     - 0.43
+   * - 9
+     - 5.48
+     - 3.79
+     - 0.38
+   * - 10
+     - 4.33
+     - 3.80
+     - 0.34
+
+K at k = 1 is 0.99/A for the 91.3 mV base. The limiter's density stays near 3.8 nV/rtHz up to
+800 MHz, and the .ac gain from the tap falls 3 dB between k = 6 and 7, so K falls with the
+gain and the terms fall about as 1/k^2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - share (dBc/Hz)
+     - tt
+     - ss_hot
+   * - limiter, k = 1 (the model counts it)
+     - -146.7
+     - -144.3
+   * - limiter, k = 1 to 10
+     - -140.6
+     - -138.8
+   * - ratio to the k = 1 term
+     - 4.10 (+6.1 dB)
+     - 3.60 (+5.6 dB)
+   * - limiter, k = 1 to 20, K past 10 held at its k = 10 ratio to the gain
+     - -139.9
+     - -138.4
+   * - core and regulator, k = 2 to 10
+     - -154.3
+     - -156.8
+   * - every block, k = 2 to 10 (not in the model)
+     - -141.5
+     - -140.1
+
+The sum has not converged at k = 10: the estimate past it adds 15.6 % at tt and 8.3 % at
+ss_hot up to k = 20, and the buffer's bandwidth above 400 MHz was not measured. Single 1 mV
+tones at d = 100 kHz checked two harmonics at tt: k = 3 read 10.77 against 10.56 rad/V in the
+joint run (+2.0 %), and k = 10 read 3.58 against 4.33 (-17.4 %). That k = 10 difference was not
+resolved; an earlier trial pointed at the tone's amplitude. ss_hot ran the joint fit only.
+With the intermediate buffer the tt run gave 4.74 times the k = 1 term, and K at even k was
+about a third higher than with the final buffer.
+
+Supply and reference. ``make supply_noise`` (noise/supply.toml, ``benches/supply_injection.sp``,
+``bleu_quartz/supply_injection.py``) runs three transients a corner: one without tones, one with
+10 mV on VDD at 100 kHz and at 1 MHz (a source in series with the bench's supply), and one with
+5 mV at 100 kHz on the board's 0.6 V reference and 10 mV in series with each of the buffer's
+feedback resistors (XRFP at 200 kHz, XRFN at 300 kHz). The edges of each run are paired with
+those of the run without tones and fitted jointly over 0.5 to 10.5 us. The VDD tone reaches
+the whole circuit, the decoder included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - VDD at 100 kHz, rising and falling edges (ps/mV)
+     - 1.40, 1.20
+     - 2.70, 2.37
+     - 0.77, 0.64
+   * - VDD at 1 MHz, rising and falling edges (ps/mV)
+     - 1.61, 1.11
+     - 3.04, 2.14
+     - 0.87, 0.63
+   * - VDD density at 100 kHz for a share of -145 and -151 dBc/Hz (nV/rtHz)
+     - 227, 114
+     - 117, 59
+     - 412, 206
+   * - VDD ripple for a -60 dBc spur, at 100 kHz and 1 MHz (mV peak)
+     - 5.7, 5.0
+     - 2.9, 2.6
+     - 10.4, 9.2
+   * - reference, K on the rising edges (rad/V)
+     - 1.42 - 0.59j
+     - 0.81 - 0.53j
+     - 1.89 - 0.18j
+   * - reference density at 100 kHz for -145 and -151 dBc/Hz (nV/rtHz)
+     - 51.6, 25.9
+     - 82.7, 41.4
+     - 1.89 - 0.18j_DENSITY
+   * - XRFP, XRFN: K (rad/V) at 40.2 nV/rtHz (tt), 46.3 (ss_hot)
+     - 0.24, -0.60
+     - 0.32, -0.79
+     - 0.20, -0.43 at 33.5
+   * - buffer feedback resistors, both (dBc/Hz)
+     - -154.6
+     - -151.0
+     - -158.9
+
+The density limits take |K| and the worse edge. The buffer's transistors' own noise at the
+offset is not counted, and each path ran at one tone amplitude. With the intermediate buffer
+the VDD sensitivity at tt was 0.81 ps/mV at 100 kHz and the buffer's bias resistors gave
+-153.7 dBc/Hz.
+
+ff_cold runs at 421 uA, the equilibrium of the dipolar bench on the schematic at that corner.
+
+Amplitude regulator. ``make regulator_noise`` (noise/regulator.toml,
+``benches/regulator_injection.sp``, ``bleu_quartz/regulator_noise.py``) places a tone source in
+series with each core resistor whose noise reaches the sink (XRF, XRREF, XRBIAS, XRDET, XRDN) and
+one between vreg and the vreg ends of XRREF and XRBIAS, which carries the regulator's rail noise
+into the core's reference. Each run drives one source at exactly 100 kHz and is fitted edge
+against edge with a run without tones, over 4.2 to 14.2 us. A joint run at odd multiples of
+100 kHz, brought to 100 kHz by the .ac transfer at the operating point, was tried first and
+dropped: the operating point has the detector idle and the sink at 1166 uA, while the settled
+oscillation has the sink at 73 uA and the amplitude loop closed, and the .ac ratio put XRDET
+at 42.5 rad/V against 23 from a single tone (intermediate buffer). The tones are 25 uV (XRDET)
+to 1 mV, each moving the settled sink gate by 0.1 to 0.5 mV. At tt, XRF and XRDET run again
+at twice the amplitude: 1.545 and 1.582 rad/V for XRF, 29.14 and 29.25 for XRDET.
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - tt: e (nV/rtHz), K (rad/V), share
+     - ss_hot: e, K, share
+   * - VREG (the regulator's devices)
+     - 74.1, 0.71, -148.6
+     - 96.0, 0.39, -151.5
+   * - XRF
+     - 56.9, 1.55, -144.1
+     - 65.5, 1.58, -142.7
+   * - XRDET
+     - 20.2, 29.1, -127.6
+     - 23.2, 21.8, -128.9
+   * - XRREF
+     - 15.6, 1.04, -158.8
+     - 17.8, 0.99, -158.1
+   * - XRBIAS
+     - 14.2, 1.79, -154.9
+     - 16.3, 1.42, -155.7
+   * - XRDN
+     - 102.6, 1.17, -141.4
+     - 118.2, 0.86, -142.9
+   * - all six
+     - -127.3
+     - -128.6
+
+The standard errors of K are 0.3 to 1.5 %. XRF's 1.55 rad/V and XRREF's 1.04 agree with the
+single tones of design review V1 (1.53 and 1.02). XRDET, the 25 kohm from the replica to the
+detector's base, is the largest path in the whole circuit: its noise sits directly on the
+detector's input, whose settled gain into the sink is high. The densities are those of the
+start operating point. The resistors' flicker part is under 5.6 nV/rtHz, so their figures hold
+once settled, but the regulator's rail noise is taken at the start load, about 1 mA heavier
+than settled.
+
+What the floor comes to. At tt the model's estimate (-143.4 dBc/Hz, ``signoff sim
+signoff/xo.toml model --corner tt`` on the final buffer), the bands that it leaves out
+(-141.5), the amplitude regulator (-127.3) and the buffer's feedback resistors (-154.6) add
+to about -127.0 dBc/Hz. At ss_hot, with the model's -142.2 of the CI run of 91782a9, they add
+to about -128.1. The amplitude regulator's detector input sets the floor, 18 dB above the
+-145 of phase_noise_floor. The shares come from the schematic and from separate runs, and the
+model bench does not print them yet.
+
 CI wall time
 ------------
 

@@ -133,10 +133,13 @@ instance of m copies (`bleu_quartz/merge_fingers.py`), into build/merged, which 
 configurations simulate.
 `make signoff` runs `signoff run signoff/xo.toml` over every corner and mismatch sample, and
 CI (`.ci/run`) runs it on every configuration in signoff/. Open items stand in
-`signoff/pending`, each with its reason. Six longer runs stay outside CI, and their figures
+`signoff/pending`, each with its reason. Nine longer runs stay outside CI, and their figures
 are in doc/records.rst: `make crossings` runs the shortest benches at the crossings of the
 specification's ranges, `make limiter_noise` measures the limiter's share of the phase noise at
-100 kHz by tone injection, `make envelope` runs the crystal's start-up from 50 uA on the
+100 kHz by tone injection, and `make limiter_folding`, `make supply_noise` and
+`make regulator_noise` measure the paths that the model's estimate leaves out (the limiter's
+noise folded from the carrier's harmonics, VDD, the reference and the buffer's feedback
+resistors, and the core's amplitude regulator). `make envelope` runs the crystal's start-up from 50 uA on the
 transistors against the model's envelope, and `make psrr_settled` measures the rail rejection
 at 1 MHz with the core held at its equilibrium. `make dip_sweep` takes the core rail through
 VDDH dips of several depths, lengths and edges with the crystal running, and `make slow_ramp`
