@@ -263,7 +263,8 @@ follows, so their last column names no bench yet.
        (schematic, tt), and VREG noise reaches the same node through the VREG-fed references.
      - The regulator's path is added to the estimate, then the sink gate is quieted at the
        same 0.6 us.
-     - not yet; ``phase_noise_floor`` stays in signoff/pending
+     - measured by ``make regulator_noise`` (-127.3 dBc/Hz at tt, XRDET the largest), not yet
+       in the estimate; ``phase_noise_floor`` stays in signoff/pending
    * - V2
      - serious
      - ldo_loop held the core at 450 uA for its settled load, above every corner's
@@ -279,7 +280,8 @@ follows, so their last column names no bench yet.
      - The slicer folds the noise at 2f0, 3f0 and above onto the offset, about 4.6 times the
        power at f0 alone (tones at k x 40 MHz + 100 kHz, schematic, tt).
      - The folded bands are added to the estimate and checked by a seeded transient.
-     - not yet; ``phase_noise_floor`` stays in signoff/pending
+     - measured by ``make limiter_folding`` (4.10 times the k = 1 term at tt), not yet in the
+       estimate and no seeded transient; ``phase_noise_floor`` stays in signoff/pending
    * - V4
      - serious
      - The set amplitude was set aside as a lever on a ground that the records contradict: Rd
@@ -316,12 +318,14 @@ follows, so their last column names no bench yet.
      - VREF's noise reaches the edges through VREG and the core's references (1.70 rad/V,
        schematic, tt), so the bandgap must stay under about 14 nV/rtHz at 100 kHz.
      - The estimate counts VREF's path and the datasheet gives the VREF noise allowed.
-     - not yet
+     - measured by ``make supply_noise`` (51.6 nV/rtHz for -145 dBc/Hz at tt); not yet in the
+       estimate or the datasheet
    * - W4
      - serious
      - The buffer's delay follows VDD by about 1 ps per mV (10 mV at 1 MHz, schematic, tt).
      - VDD's path in the estimate, and the sensitivity cut with the buffer on VDD.
-     - not yet
+     - measured by ``make supply_noise`` (1.40 ps/mV at 100 kHz at tt with the final buffer);
+       not yet cut
 
 Review of the bias filter and the kick
 --------------------------------------

@@ -1854,6 +1854,11 @@ script and every child):
      - exit 1: startup stopped at ff_cold with 'timestep too small' in the core npn13G2 at
        9.6 us, so its five rows had no figure there; every other row met, every planted fault
        caught, SIGNOFF PASS on xo_core and xo_limiter; nothing else of ours ran beside it
+   * - 1ab084b (the final buffer, power_order at 0.5 ns, the noise targets outside CI)
+     - 29 min 1 s
+     - 172.1 min (10275.7 s user, 47.7 s sys)
+     - exit 0, SIGNOFF PASS on all three configurations, every planted fault caught; within
+       the 185 minutes and the 45 minutes; nothing else of ours ran beside it
 
 During the run of 17fcdd9 four startup runs of our own shared the machine for its first 3
 minutes. The run of c1bb3a0 differs from it only in the model's check run, which moves its

@@ -27,7 +27,7 @@ Rm = -Rd and Lm w - 1/(Cm w) = -Xd by `bleu_quartz/dipolar.py`.
 ## Results
 
 The core (xo_core) and the limiter (xo_limiter) are drawn and extracted. Every whole-circuit
-figure below comes from `signoff run signoff/xo.toml` (clean-clone CI run of commit 00ffd43) with those two blocks simulated from
+figure below comes from `signoff run signoff/xo.toml` (clean-clone CI run of commit 1ab084b) with those two blocks simulated from
 their extracted netlists (capacitance only, each device's fingers merged into one instance of
 m copies), and the regulator, the buffer and the decoder from their schematics ("extracted" in
 the tables). The corners are tt (27 C, VDD 1.2 V,
@@ -37,15 +37,15 @@ and ff_cold and ff_hot (ff, bcs, 1.32 and 3.63 V, -40 and 85 C).
 | row | bench | netlist | limit | tt | worst corner |
 |---|---|---|---|---|---|
 | full-swing rising edges in the last 1 us | startup | extracted | 39 to 41 | 40 | 40 at every corner |
-| envelope growth over the last 4 us | startup | extracted | at least 0 % | +8.1 % | +5.3 % (ss_hot) |
+| envelope growth over the last 4 us | startup | extracted | at least 0 % | +8.1 % | +5.2 % (ss_hot) |
 | small-signal Rd at 40 MHz, with C0 | negres | extracted | at most -125 ohm | -241 ohm | -151 ohm (ss_hot) |
 | equilibrium motional current | dipolar | extracted | 200 to 1000 uA | 397 uA | 385 uA (ff_hot) to 410 uA (ss_cold) |
 | Rd at 1 mA of motional current (project row) | dipolar | extracted | at least 0 ohm | +4.3 ohm | +2.7 ohm (ff_hot) |
 | frequency above fs | dipolar | extracted | within 25 ppm of tt | 132.8 ppm | +11.4 ppm (ff_hot), -9.7 ppm (ss_hot) |
 | power at the equilibrium amplitude | dipolar | extracted | at most 5.5 mW | 3.81 mW | tt only |
-| rise time, 10 to 90 % into 0.5 pF | clock | extracted | at most 200 ps | 103 ps | 157 ps (ss_hot) |
-| fall time, 90 to 10 % into 0.5 pF | clock | extracted | at most 200 ps | 103 ps | 160 ps (ss_hot) |
-| duty cycle | clock | extracted | 45 to 55 % | 49.4 % | 49.2 % (ff_cold), 49.2 to 49.8 % over 30 mismatch samples |
+| rise time, 10 to 90 % into 0.5 pF | clock | extracted | at most 200 ps | 102 ps | 156 ps (ss_hot) |
+| fall time, 90 to 10 % into 0.5 pF | clock | extracted | at most 200 ps | 102 ps | 159 ps (ss_hot) |
+| duty cycle | clock | extracted | 45 to 55 % | 49.4 % | 49.1 % (ff_cold), 49.1 to 49.9 % over 30 mismatch samples |
 | LDO phase margin, worse of start and settled load | ldo_loop | extracted | at least 50 deg | 67.8 deg | 53.8 deg (ff_cold) |
 | LDO phase margin at the start load (project row) | ldo_block_loop | extracted | at least 50 deg | 67.8 deg | 53.8 deg (ff_cold) |
 | LDO start-load crossover (printed, no row) | ldo_loop | extracted | | 1.70 MHz | 0.92 (ss_hot) to 3.03 MHz (ff_cold) |
@@ -58,15 +58,16 @@ and ff_cold and ff_hot (ff, bcs, 1.32 and 3.63 V, -40 and 85 C).
 | decoder hold slack, slow and fast corners, 5 % derate | flow | routed | at least 0 ns | | 0.29 ns (fast) |
 | decoder route and DRC violations | flow | routed | none | | 0 |
 | transistor Rd at the model's amplitude, against -Rm | model | extracted | within 10 % | 2.0 % | 2.8 % (ss_cold) |
-| phase noise at 100 kHz, Leeson estimate (stretch) | model | model | at most -145 dBc/Hz | -143.5 dBc/Hz | -142.2 dBc/Hz (ss_hot), open |
+| phase noise at 100 kHz, Leeson estimate (stretch) | model | model | at most -145 dBc/Hz | -143.4 dBc/Hz | -142.1 dBc/Hz (ss_hot), open |
 | rail error at the end of power-up | startup | extracted | at most 3 % | 0.62 % | 0.67 % (ss_cold) |
 | rail peak during power-up | startup | extracted | at most 1.5 V | 1.24 V | 1.28 V (ss_cold) |
 | rail error before VDD arrives (project row) | startup | extracted | at most 3 % | 0.46 % | 2.62 % (ss_hot) |
 | rail peak, VDD first (project row) | power_order | extracted | at most 1.5 V | 1.22 V | 1.29 V (ss_cold) |
 | rail error at the end, VDD first (project row) | power_order | extracted | at most 3 % | 0.60 % | 0.65 % (ss_cold) |
 | envelope growth, VDD first (project row) | power_order | extracted | at least 0 % | +8.7 % | +5.4 % (ss_hot) |
+| clk_out swing while VDDH is still absent, VDD first (project row) | power_order | extracted | at most 0.1 V | 1.1e-12 V | 1.7e-12 V (ss_cold) |
 | rail peak through a VDDH dip to 0.5 V, 0.8 us with 0.2 us edges (project row) | power_order | extracted | at most 1.5 V | 1.31 V | 1.37 V (ff_cold) |
-| rail back within 3 % after VDDH is back (project row) | power_order | extracted | at most 5 us | 1.89 us | 2.54 us (ss_hot) |
+| rail back within 3 % after VDDH is back (project row) | power_order | extracted | at most 5 us | 1.87 us | 2.53 us (ss_hot) |
 | rejection of VDDH at 1 MHz (stretch) | ldo_psrr | extracted | at least 30 dB | 40.3 dB | 35.6 dB (ss_hot) |
 
 The drawn blocks are also judged alone, each on its extracted netlist with the rest of the
@@ -77,7 +78,7 @@ oscillator as schematic around it (`signoff run signoff/xo_core.toml` and
 |---|---|---|---|---|---|---|---|
 | xo_core | 67,954 um2 | small-signal Rd at 40 MHz | core_negres | extracted | at most -125 ohm | -243 ohm | -152 ohm (ss_hot) |
 | xo_core | | Rd at 1 mA (project row) | core_step | extracted | at least 0 ohm | +4.4 ohm | +2.7 ohm (ff_hot) |
-| xo_limiter | 19,119 um2 | duty cycle of outp - outn | limiter_duty | extracted | 45 to 55 % | 48.8 % | 48.6 % (ff_cold), 48.6 to 49.3 % over 30 mismatch samples |
+| xo_limiter | 19,119 um2 | duty cycle of outp - outn | limiter_duty | extracted | 45 to 55 % | 48.7 % | 48.5 % (ff_cold), 48.3 to 49.1 % over 30 mismatch samples |
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gathers the pins, the operating
 conditions, the trim codes, every row at every corner and the plots. Its tables and plots
