@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -9,8 +8,8 @@ import numpy as np
 
 from bleu_quartz import model
 from bleu_quartz.edges import EdgeError, edges_between, rising_edges, tone_conversions
-from bleu_quartz.injection import (InjectionError, device_noise, read_point, read_vectors, resolve_includes,
-                                   simulate, with_parameters)
+from bleu_quartz.injection import (InjectionError, corner_inputs, device_noise, print_figures, read_vectors,
+                                   resolve_includes, simulate, with_parameters)
 from bleu_quartz.waveform import WaveformError, fit_sine, read_wrdata, window
 
 CARRIER = 40e6
@@ -397,22 +396,18 @@ def main(arguments=None):
         if not (options.tone > 0.0 and options.check_tone > 0.0):
             raise FoldingError("the tone amplitudes must be positive")
         check = harmonics_list(options.check)
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_MOTIONAL")
-                   if not os.environ.get(name)]
-        if missing:
-            raise FoldingError(f"{', '.join(missing)} not set; run through signoff at a corner with a motional current")
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        corner = corner_inputs()
+        header = Path(corner["SIGNOFF_HEADER"]).read_text()
+        netlist = Path(corner["SIGNOFF_NETLIST"]).read_text()
         deck = Path(options.deck).read_text()
-        figures = measure(header, netlist, deck, Path.cwd(), os.environ["SIGNOFF_DIR"],
-                          float(os.environ["SIGNOFF_MOTIONAL"]), options.tone, check, options.lower, options.jobs,
+        figures = measure(header, netlist, deck, Path.cwd(), corner["SIGNOFF_DIR"],
+                          float(corner["SIGNOFF_MOTIONAL"]), options.tone, check, options.lower, options.jobs,
                           options.check_tone)
     except (FoldingError, InjectionError, EdgeError, WaveformError, OSError, ValueError) as error:
         print(f"folding: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -255,6 +255,24 @@ def measure(header, netlist, deck, root, folder, motional, tone, sources, jobs):
     return figures
 
 
+# SIGNOFF CORNER
+CORNER_INPUTS = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_MOTIONAL")
+
+
+def corner_inputs(extra=()):
+    """The corner's environment as signoff gives it to a command bench, every name required."""
+    names = CORNER_INPUTS + tuple(extra)
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise InjectionError(f"{', '.join(missing)} not set; run through signoff at a corner with a motional current")
+    return {name: os.environ[name] for name in names}
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m bleu_quartz.injection")
     parser.add_argument("deck")
@@ -270,22 +288,18 @@ def main(arguments=None):
     try:
         if unknown:
             raise InjectionError(f"no injection point for {', '.join(unknown)}")
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_MOTIONAL")
-                   if not os.environ.get(name)]
-        if missing:
-            raise InjectionError(f"{', '.join(missing)} not set; run through signoff at a corner with a motional current")
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        corner = corner_inputs()
+        header = Path(corner["SIGNOFF_HEADER"]).read_text()
+        netlist = Path(corner["SIGNOFF_NETLIST"]).read_text()
         deck = Path(options.deck).read_text()
-        motional = float(os.environ["SIGNOFF_MOTIONAL"])
-        figures = measure(header, netlist, deck, Path.cwd(), os.environ["SIGNOFF_DIR"], motional,
+        motional = float(corner["SIGNOFF_MOTIONAL"])
+        figures = measure(header, netlist, deck, Path.cwd(), corner["SIGNOFF_DIR"], motional,
                           options.tone, sources, options.jobs)
     except (InjectionError, EdgeError, WaveformError, OSError) as error:
         print(f"injection: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

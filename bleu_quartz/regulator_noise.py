@@ -8,8 +8,9 @@ from pathlib import Path
 import numpy as np
 
 from bleu_quartz.edges import EdgeError, edges_between, rising_edges, tone_conversions
-from bleu_quartz.injection import (InjectionError, device_noise, power_sum_dbc, read_point, read_vectors,
-                                   resolve_includes, share_dbc, simulate, tap, with_parameters)
+from bleu_quartz.injection import (InjectionError, corner_inputs, device_noise, power_sum_dbc, print_figures,
+                                   read_point, read_vectors, resolve_includes, share_dbc, simulate, tap,
+                                   with_parameters)
 from bleu_quartz.waveform import WaveformError, mean, read_wrdata, trapezoid_weights, window
 
 CARRIER = 40e6
@@ -343,29 +344,24 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
 
     try:
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_MOTIONAL")
-                   if not os.environ.get(name)]
-        if missing:
-            raise RegulatorNoiseError(f"{', '.join(missing)} not set; run through signoff at a corner "
-                                      "with a motional current")
+        corner = corner_inputs()
         if options.jobs < 1:
             raise RegulatorNoiseError("--jobs must be at least 1")
         corners = {corner.strip() for corner in options.linearity.split(",") if corner.strip()}
         plan = run_plan(os.environ.get("SIGNOFF_CORNER", "") in corners)
-        folder = Path(os.environ["SIGNOFF_DIR"])
+        folder = Path(corner["SIGNOFF_DIR"])
         if options.reuse:
             folders = {name: folder / name for name in plan}
         else:
-            folders = run_all(Path(os.environ["SIGNOFF_HEADER"]).read_text(),
-                              Path(os.environ["SIGNOFF_NETLIST"]).read_text(), Path(options.deck).read_text(),
-                              Path.cwd(), folder, float(os.environ["SIGNOFF_MOTIONAL"]), plan, options.jobs)
+            folders = run_all(Path(corner["SIGNOFF_HEADER"]).read_text(),
+                              Path(corner["SIGNOFF_NETLIST"]).read_text(), Path(options.deck).read_text(),
+                              Path.cwd(), folder, float(corner["SIGNOFF_MOTIONAL"]), plan, options.jobs)
         figures = measure(folders, plan)
     except (RegulatorNoiseError, InjectionError, EdgeError, WaveformError, OSError) as error:
         print(f"regulator_noise: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     try:
         check_linearity(figures)
     except RegulatorNoiseError as error:

@@ -1,6 +1,5 @@
 import argparse
 import math
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -8,8 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from bleu_quartz.edges import EdgeError, rising_edges, tone_conversions
-from bleu_quartz.injection import (InjectionError, device_noise, power_sum_dbc, read_point, resolve_includes,
-                                   share_dbc, simulate, tap, with_parameters)
+from bleu_quartz.injection import (InjectionError, corner_inputs, device_noise, power_sum_dbc, print_figures,
+                                   read_point, resolve_includes, share_dbc, simulate, tap, with_parameters)
 from bleu_quartz.waveform import WaveformError, fit_sine, read_wrdata, window
 
 CARRIER = 40e6
@@ -278,24 +277,20 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
 
     try:
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_MOTIONAL",
-                                     "SIGNOFF_VDD") if not os.environ.get(name)]
-        if missing:
-            raise SupplyError(f"{', '.join(missing)} not set; run through signoff at a corner with a motional current")
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        corner = corner_inputs(("SIGNOFF_VDD",))
+        header = Path(corner["SIGNOFF_HEADER"]).read_text()
+        netlist = Path(corner["SIGNOFF_NETLIST"]).read_text()
         deck = Path(options.deck).read_text()
-        motional = float(os.environ["SIGNOFF_MOTIONAL"])
-        threshold = 0.5 * float(os.environ["SIGNOFF_VDD"])
+        motional = float(corner["SIGNOFF_MOTIONAL"])
+        threshold = 0.5 * float(corner["SIGNOFF_VDD"])
         runs = plan(options.vdd_tone, options.reference_tone, options.buffer_tone)
-        figures = measure(header, netlist, deck, Path.cwd(), os.environ["SIGNOFF_DIR"], motional, threshold,
+        figures = measure(header, netlist, deck, Path.cwd(), corner["SIGNOFF_DIR"], motional, threshold,
                           runs, options.jobs)
     except (SupplyError, InjectionError, EdgeError, WaveformError, OSError, ValueError) as error:
         print(f"supply_injection: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 
