@@ -1859,6 +1859,12 @@ script and every child):
      - 172.1 min (10275.7 s user, 47.7 s sys)
      - exit 0, SIGNOFF PASS on all three configurations, every planted fault caught; within
        the 185 minutes and the 45 minutes; nothing else of ours ran beside it
+   * - 7c0d29e (one reader of the signoff environment in the noise drivers, on 03b54c5)
+     - 29 min 45 s
+     - 178.0 min (10633.4 s user, 47.7 s sys)
+     - exit 0, SIGNOFF PASS on all three configurations, every planted fault caught; within
+       the 185 minutes and the 45 minutes; nothing else of ours ran beside it. Its benches
+       are those of 1ab084b, so the 6 minutes more are the spread between runs
 
 During the run of 17fcdd9 four startup runs of our own shared the machine for its first 3
 minutes. The run of c1bb3a0 differs from it only in the model's check run, which moves its
